@@ -1,0 +1,52 @@
+# kappa-sense build: schematic netlists, the sequencer's cosim library, layout
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+SIGNOFF ?= signoff
+HOME ?= /tmp
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+.PHONY: all netlists cosim test checkerboard clean
+
+all: netlists cosim
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc \
+	    -o $(CURDIR)/build/xschem $*.sch >/dev/null
+	@test -s $@
+
+# COSIM LIBRARY
+# vlnggen names the library after its first *.v argument and builds in the
+# current folder, so the wrapper is copied under a .v name into build/cosim.
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+COSIM := build/cosim/sequencer_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p build/cosim
+	rm -rf build/cosim/sequencer_cosim_obj_dir build/cosim/sequencer_cosim.v $@
+	cp rtl/sequencer_cosim.sv build/cosim/sequencer_cosim.v
+	cd build/cosim && ngspice $(VLNGGEN) sequencer_cosim.v $(CURDIR)/rtl/sequencer.sv </dev/null
+	@test -s $@
+	@grep -o 'array_out\|control_out' build/cosim/sequencer_cosim_obj_dir/outputs.h | tr '\n' ' ' \
+	    | grep -qx 'array_out control_out ' || { echo "cosim: unexpected output order" >&2; exit 1; }
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB
+checkerboard: all
+	$(SIGNOFF) sim signoff/kappa.toml checkerboard --corner tt
+
+clean:
+	rm -rf build

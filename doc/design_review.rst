@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. Each finding below was
+worked as a failing case and the plan was changed for it. A second reading of the plan and the
+specification added cases S1 to S5. The last column names the run or test that covers each case.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - With the footer at vss during compensation, sense restarts at the same gate drive. The
+       drivers carry only the end-of-compensation current, the time constant is about 2 ns, and
+       the uncompensated restore pair decides. Compensated sigma would be 5 to 6.7 mV.
+     - One footer per latch, biased from footer_driver during compensation and taken to vdd for
+       sense. sep and csel come 2 ns after the sense edge.
+     - offset bench (split at the sep edge), offset_sigma, offset_uncompensated, access_time
+   * - R2
+     - serious
+     - The access device puts 1.2 to 1.5 fC on the cell's line as the word line rises, so a zero
+       loses 27 to 43 mV.
+     - A dummy word line per line of the pair rises with the selected row. In this design the
+       dummies are dummy cells, because shorted dummies left a 25 to 45 mV capacitance offset
+       (see the design notes).
+     - sensitivity bench prints the residual coupling; model rows (not built)
+   * - R3
+     - serious
+     - With san at vss during compensation the reference is the driver's absolute threshold,
+       about 0.2 V lower at ff_hot than at ss_cold.
+     - Current-limited compensation keeps the bitlines 100 to 150 mV below vbl.
+     - every reading bench prints the bitline level against vbl; retention_zero
+   * - R4
+     - serious
+     - A whole-array checkerboard in one run exceeds the run limit, and the CPU table was
+       undercounted.
+     - Four rows a run, eight runs. One access was timed first and the CPU table corrected.
+     - README CPU table, CI stage times
+   * - R5
+     - minor
+     - Several outputs changed on both clock edges, each needing a gate joining two registers.
+     - Every output is one register on one edge; falling-edge registers only re-time values
+       computed on the rising edge.
+     - tests/test_sequencer.py; flow rows (not built)
+   * - R6
+     - serious
+     - Setting the cell to reference plus 25 mV over the transfer ratio leaves out the coupling, so
+       the sensitivity bench tests nothing or fails everywhere.
+     - Two-pass sensitivity bench: pass 1 finds each column's transfer ratio and coupling, pass 2
+       sets each cell for a net 25 mV.
+     - sense_25mv, sensitivity_signal_low, sensitivity_signal_high
+   * - R7
+     - minor
+     - A 20 ns access is four ripple periods, so back-to-back accesses see one ripple phase.
+     - Accesses in the ripple bench are spaced by one idle cycle.
+     - ripple_rows
+   * - R8
+     - minor
+     - Unequal san and sap charge pumps vbl at every equalize.
+     - Equal restore drive and a lower divider impedance; the rows bench prints vbl. The pumping
+       is not removed (see the design notes).
+     - rows bench vbl figure
+   * - R9
+     - minor
+     - With the bitlines low and sap at vbl, the restore pair conducts during compensation.
+     - Removed by R1 and R3, because the bitlines stay within 150 mV of vbl.
+     - offset bench at tt
+   * - R10
+     - serious
+     - A weak compensation current leaves a large share of the threshold difference.
+     - Compensation current sized for a descent of about 120 mV in 4 ns.
+     - offset_sigma; bitline level printed by every reading bench
+   * - R11
+     - serious
+     - Data lines precharged to vdd either lift the pair or stay off when csel opens.
+     - Transmission-gate mux with equal widths, so the dump is common mode; csel opens 2 ns after
+       sense.
+     - access_time, corner_rows
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - serious
+     - A sensitivity check that holds the pair difference just before sense at 25 mV cancels the
+       threshold difference that compensation stored, and passes with compensation dead.
+     - The signal is the change in pair difference from just before the word line rises to just
+       before sense, in the sensitivity and offset benches alike.
+     - sensitivity_signal_low, sensitivity_signal_high
+   * - S2
+     - serious
+     - If only data_in is registered, an address or mode change after the accepting edge moves
+       the access.
+     - address, write, data_in and uncompensated are all registered on the accepting edge.
+     - tests/test_sequencer.py changes every input right after that edge
+   * - S3
+     - serious
+     - Unbounded skew between sequencer outputs can start sense before the signal develops, or
+       overlap iso and oc.
+     - Not built yet. The flow must bound each output's delay from its clock edge, and the corner
+       benches must apply the worst allowed skew.
+     - signoff/pending
+   * - S4
+     - serious
+     - One signal polarity per latch lets a latch that misreads the other polarity pass.
+     - The sensitivity bench gives every latch both polarities, in two accesses with the order
+       reversed.
+     - sense_25mv
+   * - S5
+     - serious
+     - Ripple in phase on vdd and vss leaves vdd - vss nearly constant and tests almost nothing.
+     - vss ripple in antiphase. The bench prints the vdd - vss ripple at the pins and gives no
+       figure below 60 mV.
+     - ripple_rows, ripple_at_pins
