@@ -1,6 +1,7 @@
 * ripple: rows 0 and 15 written and read with a checkerboard while 60 mV of 200 MHz ripple reaches vdd and vss
 * The vss ripple is in antiphase, as switching logic draws it. Accesses are spaced by one idle cycle
 * (22 ns), so the ripple phase walks by 2 ns from one access to the next.
+.param pattern=0
 .model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
 
 * SUPPLY THROUGH THE PACKAGE

@@ -2,8 +2,6 @@
 * Pass 1 reads rows 0 and 2 with known cell levels to find each column's transfer ratio and residual
 * word-line coupling. Pass 2 sets rows 4 and 6 for +25 mV and -25 mV of pair difference between
 * the word-line edge and sense, in alternating order, so every latch sees both polarities.
-* Sub-millivolt signals need the tighter tolerance.
-.option reltol=1e-4
 .param unc=0 pass=1
 .param high_level=0.62 low_level=0.32
 .param c0_r4=0.5 c1_r4=0.5 c2_r4=0.5 c3_r4=0.5 c0_r6=0.5 c1_r6=0.5 c2_r6=0.5 c3_r6=0.5
@@ -82,11 +80,13 @@ let target = 0.025
 let coupling = vector(4)
 let level_r4 = vector(4)
 let level_r6 = vector(4)
+let ratio_column = vector(4)
 let column = 0
 while column lt 4
   let signal_high = before_sense[column] - before_wl[column]
   let signal_low = before_sense[column + 4] - before_wl[column + 4]
   let ratio = (signal_high - signal_low)/(high_level - reference[column] - low_level + reference[column + 4])
+  let ratio_column[column] = ratio
   let coupling[column] = signal_high - ratio*(high_level - reference[column])
   let sign = 1 - 2*(column - 2*floor(column/2))
   let level_r4[column] = reference[column] + (sign*target - coupling[column])/ratio
@@ -113,7 +113,55 @@ let coupling_mv = maximum(abs(coupling))*1000
 print coupling_mv bl_minus_vbl_mv
 
 * PASS 2
+* The cells of rows 4 and 6 carry their own mismatch, so the first setting misses by a few tenths
+* of a millivolt to 2 mV. Pass 2 measures what each cell gives, and pass 3 corrects each level once.
 alterparam pass = 2
+reset
+tran 20p 36n
+let target = 0.025
+let measured = vector(8)
+let access = 0
+while access lt 2
+  let column = 0
+  while column lt 4
+    let t_wl = 20n*access + 10.2n
+    let t_sense = 20n*access + 12.25n
+    meas tran bl_wl find v(xgroup.bl$&column) at=$&t_wl
+    meas tran blb_wl find v(xgroup.blb$&column) at=$&t_wl
+    meas tran bl_sense find v(xgroup.bl$&column) at=$&t_sense
+    meas tran blb_sense find v(xgroup.blb$&column) at=$&t_sense
+    let measured[4*access + column] = (bl_sense - blb_sense) - (bl_wl - blb_wl)
+    let column = column + 1
+  end
+  let access = access + 1
+end
+let level_r4 = vector(4)
+let level_r6 = vector(4)
+let column = 0
+while column lt 4
+  let sign = 1 - 2*(column - 2*floor(column/2))
+  let level_r4[column] = tran1.level_r4[column] + (sign*target - measured[column])/tran1.ratio_column[column]
+  let level_r6[column] = tran1.level_r6[column] + (-sign*target - measured[column + 4])/tran1.ratio_column[column]
+  let column = column + 1
+end
+let level = level_r4[0]
+alterparam c0_r4 = $&level
+let level = level_r4[1]
+alterparam c1_r4 = $&level
+let level = level_r4[2]
+alterparam c2_r4 = $&level
+let level = level_r4[3]
+alterparam c3_r4 = $&level
+let level = level_r6[0]
+alterparam c0_r6 = $&level
+let level = level_r6[1]
+alterparam c1_r6 = $&level
+let level = level_r6[2]
+alterparam c2_r6 = $&level
+let level = level_r6[3]
+alterparam c3_r6 = $&level
+
+* PASS 3
 reset
 tran 20p 36n
 let errors = 0

@@ -51,3 +51,42 @@ Control-language comparisons
 In an ngspice control block ``let x = a > b`` redirects the output of ``let`` to a file named
 ``b`` and sets x to a. The first checkerboard run counted reads with this and reported nothing
 useful. Every comparison in the benches now uses ``gt``, ``lt``, ``ge``, ``le`` and ``ne``.
+
+Word line too slow for sense at 11 ns
+-------------------------------------
+
+At ss_cold the sensitivity bench found almost no cell signal on the pair at the sense edge: the
+pair difference moved by -4 mV for a cell 170 mV above the reference. The word line leaves its
+shifter about 0.9 ns after the 10 ns edge at ss_cold, and the access device opens only once the word
+line is a threshold above the cell, near 1.5 V. With sense at 11 ns there was no time left for
+charge sharing.
+
+Sense now starts at 12 ns, on the rising edge, so charge sharing has 2 ns. sep, csel and
+write_enable follow 2 ns later at 14 ns, and strobe moved to the falling edge at 15 ns. sense, sep
+and csel end at 18 ns, 1 ns before equalize, so the footer is off before san is tied to vbl. Every
+output still changes on one clock edge only. Word line to valid output is 4.46 ns at ss_cold on the
+group bench, inside the 5 ns of the specification.
+
+Sensitivity signal off by up to 2.3 mV with mismatch
+----------------------------------------------------
+
+The two-pass sensitivity bench set the cells of rows 4 and 6 from the transfer ratio and coupling
+measured on rows 0 and 2. Without mismatch the applied signal was 24.6 to 25.3 mV at every corner
+we ran, but with mismatch samples at ff_hot it ranged from 22.7 to 26.3 mV, outside 25 +- 1 mV. Each
+cell's access device and capacitor carry their own mismatch, so the coupling measured on one row
+does not hold for another.
+
+The bench now measures what each cell of rows 4 and 6 gives with its first setting and corrects each
+level once before the counted pass. The first two ff_hot samples then gave 24.95 to 25.01 mV.
+
+Zero lost on the first read after power-up
+------------------------------------------
+
+The retention bench at ss_cold restored a weak zero to 0.53 V and held 0.87 V after 5 us. Its first
+read came 4 ns after power-up. In the DC operating point the sequencer's d_cosim outputs are still
+low, so eq is off and the bitlines float. When reset then raised eq, the 32 floating lines dragged
+vbl down to 0.32 V, and the first access sensed against that level.
+
+The retention bench now starts its first read 400 ns after power-up, about six time constants of the
+divider and its capacitor. It then gave 0.058 V restored and -0.038 V after the hold at ss_cold. A
+real macro needs the same wait after power-up with reset asserted, which the datasheet must state.

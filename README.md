@@ -58,11 +58,54 @@ and capacitance on the reference line as the selected cell on the other.
 | ready | output | vdd | high when an access may start |
 
 An access takes 10 cycles (20 ns, so 50 MHz), and accesses can run back to back. Every input may
-change right after the edge that accepts the access.
+change right after the edge that accepts the access. Each line changes on one clock edge only.
+
+| Time (ns) | Edge | Event |
+|---|---|---|
+| 0 | rising | access accepted, request registered |
+| 3 | falling | eq off, iso off |
+| 4 | rising | oc on, footer line to its bias level (compensation) |
+| 8 | rising | oc off, footer line to vss, both dummy word lines off |
+| 9 | falling | iso on |
+| 10 | rising | word line and the reference line's dummy on |
+| 12 | rising | footer line to vdd (sense) |
+| 14 | rising | sep and csel on, write_enable on in a write |
+| 15 | falling | strobe on in a read |
+| 16 | rising | word line off, both dummy word lines on, write_enable off |
+| 17 | falling | strobe off |
+| 18 | rising | sense, sep and csel off |
+| 19 | falling | eq on |
+
+With uncompensated high, iso stays on, oc stays off and the footer line stays at vss from 4 to 8 ns.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
+models through `signoff run` and `signoff sim` on signoff/kappa.toml. The worst value over the
+corners and samples of the row is given. The model rows are not built yet.
+
+| Row | Limit | Figure | Worst at | Source | Run |
+|---|---|---|---|---|---|
+| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error | all 200 runs | schematic strip | sensitivity |
+| offset_sigma | at most 5 mV | 3.16 mV sigma | tt, 40 samples | schematic | offset |
+| offset_uncompensated (stretch) | ratio at least 2.5 | 5.08 mV sigma, ratio 1.61 | tt, 40 samples | schematic | offset |
+| access_time | at most 5 ns | 4.53 ns | sf_cold | schematic strip | access |
+| checkerboard_typical | 0 bits | 0 bits, 8 runs | tt | schematic macro | checkerboard |
+| corner_rows | 0 bits | 0 bits, 10 runs | every corner | schematic macro | rows |
+| ripple_rows | 0 bits | 0 bits | every corner | schematic macro | ripple |
+| retention_one | at least 0.85 V | 1.023 V | fs_hot | schematic macro | retention |
+| retention_zero | at most 0.2 V | -0.038 V | ss_cold | schematic macro | retention |
+| read_power | at most 150 uW | 249.3 uW (missed) | tt | schematic macro | power |
+| model_signal, model_margin | 10 %, 40 mV | not built | | model | |
+| sequencer rows | | not built | | RTL and flow | |
+
+The project's own rows hold the sensitivity bench's applied signal to 25 +- 1 mV and the vdd - vss
+ripple at the macro pins to at least 60 mV (270.8 mV at fs_hot, because the package LC rings).
+The residual word-line coupling on the pair after the dummy cells is 7 to 9 mV at some corners,
+against 5 mV in the budget, and the bitlines sit 77 to 246 mV below vbl after compensation against
+a planned 100 to 150 mV. vbl itself sits up to 80 mV below vdd/2 after back-to-back accesses. These
+are printed by every reading bench and are open design points.
+The noise of the clocked latch has not been estimated yet (it will come from .noise, as an estimate).
 
 ## Sign-off
 
@@ -82,7 +125,26 @@ make test               # build, then the unit tests
 `bash .ci/run` installs what it needs, builds everything from source, runs the unit tests and
 `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-CPU_TABLE
+## CPU time
+
+One access of the whole macro (about 1,250 PSP devices) takes 33 s of one thread at tt with the
+default tolerance, and 57 s with reltol=1e-4, which only the offset bench keeps. The plan counted 10
+to 17 s. Each run is one thread. The figures below are from one sign-off of the strip and macro
+benches on 8 cores; the checkerboard figure is from its own run.
+
+| Bench | Runs | CPU each | CPU in all |
+|---|---|---|---|
+| checkerboard, 32 accesses, tt | 8 | 17 min | 135 min |
+| rows, 16 accesses, 5 corners, 2 patterns | 10 | 9 to 11 min | about 100 min |
+| ripple, 16 accesses spaced by an idle cycle, 5 corners | 5 | about 12 min | about 60 min |
+| retention, 2 accesses and a 5 us hold, 5 corners | 5 | 2 min | 10 min |
+| power, 8 reads, tt | 1 | 5 min | 5 min |
+| access, one group, 5 corners | 5 | 15 s | 1 min |
+| sensitivity, one group, 3 passes, 40 samples at 5 corners | 200 | 40 s | about 130 min |
+| offset, bisection in both modes, 40 samples | 40 | 100 s | about 65 min |
+
+That is about 500 CPU-minutes, a little over an hour on 8 cores, against the 30 minutes that CI
+aims at. CI stays within its 120 minute limit.
 
 ## Layout of the repository
 
