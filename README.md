@@ -86,24 +86,24 @@ corners and samples of the row is given. The model rows are not built yet.
 
 | Row | Limit | Figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error | all 200 runs | schematic strip | sensitivity |
+| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error, signal 24.95 to 25.03 mV | all 200 runs | schematic strip | sensitivity |
 | offset_sigma | at most 5 mV | 3.16 mV sigma | tt, 40 samples | schematic | offset |
 | offset_uncompensated (stretch) | ratio at least 2.5 | 5.08 mV sigma, ratio 1.61 | tt, 40 samples | schematic | offset |
 | access_time | at most 5 ns | 4.53 ns | sf_cold | schematic strip | access |
 | checkerboard_typical | 0 bits | 0 bits, 8 runs | tt | schematic macro | checkerboard |
 | corner_rows | 0 bits | 0 bits, 10 runs | every corner | schematic macro | rows |
 | ripple_rows | 0 bits | 0 bits | every corner | schematic macro | ripple |
-| retention_one | at least 0.85 V | 1.023 V | fs_hot | schematic macro | retention |
-| retention_zero | at most 0.2 V | -0.038 V | ss_cold | schematic macro | retention |
+| retention_one | at least 0.85 V | 1.024 V | fs_hot | schematic macro | retention |
+| retention_zero | at most 0.2 V | -0.027 V | ff_hot | schematic macro | retention |
 | read_power | at most 150 uW | 249.3 uW (missed) | tt | schematic macro | power |
 | model_signal, model_margin | 10 %, 40 mV | not built | | model | |
 | sequencer rows | | not built | | RTL and flow | |
 
 The project's own rows hold the sensitivity bench's applied signal to 25 +- 1 mV and the vdd - vss
 ripple at the macro pins to at least 60 mV (270.8 mV at fs_hot, because the package LC rings).
-The residual word-line coupling on the pair after the dummy cells is 7 to 9 mV at some corners,
-against 5 mV in the budget, and the bitlines sit 77 to 246 mV below vbl after compensation against
-a planned 100 to 150 mV. vbl itself sits up to 80 mV below vdd/2 after back-to-back accesses. These
+The residual word-line coupling on the pair after the dummy cells reaches 9.7 mV over the
+sensitivity runs, against 5 mV in the budget, and the bitlines sit 70 to 255 mV below vbl after
+compensation against a planned 100 to 150 mV. vbl itself sits up to 80 mV below vdd/2 after back-to-back accesses. These
 are printed by every reading bench and are open design points.
 The noise of the clocked latch has not been estimated yet (it will come from .noise, as an estimate).
 
@@ -143,8 +143,8 @@ benches on 8 cores; the checkerboard figure is from its own run.
 | sensitivity, one group, 3 passes, 40 samples at 5 corners | 200 | 40 s | about 130 min |
 | offset, bisection in both modes, 40 samples | 40 | 100 s | about 65 min |
 
-That is about 500 CPU-minutes, a little over an hour on 8 cores, against the 30 minutes that CI
-aims at. CI stays within its 120 minute limit.
+The whole `signoff run` in CI took 468.5 CPU-minutes and 61 minutes on 8 cores, against the 30
+minutes that CI aims at and inside its 120 minute limit. Build and unit tests take under 15 s.
 
 ## Layout of the repository
 
