@@ -1,7 +1,8 @@
 * sensitivity: a 25 mV signal of either polarity on every latch of one strip, compensated
 * Pass 1 reads rows 0 and 2 with known cell levels to find each column's transfer ratio and residual
 * word-line coupling. Pass 2 sets rows 4 and 6 for +25 mV and -25 mV of pair difference between
-* the word-line edge and sense, in alternating order, so every latch sees both polarities.
+* the word-line edge and sense, in alternating order, so every latch sees both polarities. Pass 3
+* repeats pass 2 with each cell's level corrected once, and only pass 3 is counted.
 .param unc=0 pass=1
 .param high_level=0.62 low_level=0.32
 .param c0_r4=0.5 c1_r4=0.5 c2_r4=0.5 c3_r4=0.5 c0_r6=0.5 c1_r6=0.5 c2_r6=0.5 c3_r6=0.5

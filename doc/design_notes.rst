@@ -90,3 +90,13 @@ vbl down to 0.32 V, and the first access sensed against that level.
 The retention bench now starts its first read 400 ns after power-up, about six time constants of the
 divider and its capacitor. It then gave 0.058 V restored and -0.038 V after the hold at ss_cold. A
 real macro needs the same wait after power-up with reset asserted, which the datasheet must state.
+
+Read power over the limit
+-------------------------
+
+The power bench gave 249.3 uW at tt against 150 uW (vpp 121 uW, vdd 128 uW). The first word-line
+shifter drew about 0.63 pJ of its own per rise and fall, four times the line it drives, mostly
+crowbar in its cross-coupled stage. Split-input limiters and a tapered output brought it to about
+0.25 pJ, and the figure above is with that shifter. Six vpp lines toggle in every access, so the
+shifters still dominate the vpp share. The vdd share is not broken down yet. The row stays pending
+after this first attempt.
