@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlists cosim test checkerboard clean
+.PHONY: all netlists cosim test checkerboard crossings clean
 
 all: netlists cosim
 
@@ -42,11 +42,23 @@ $(COSIM): $(RTL)
 
 # TESTS
 test: all
+	$(PYTHON) -m pip install -q -r tests/requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
 checkerboard: all
 	$(SIGNOFF) sim signoff/kappa.toml checkerboard --corner tt
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI.
+# The configuration lives in crossings/, so the sign-off of signoff/ never runs it.
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
+CROSSING_BENCHES := access sensitivity retention startup
+
+crossings: all
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/kappa.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	    -j 4 --out build/crossings/signoff | tee build/crossings/crossings.log
 
 clean:
 	rm -rf build

@@ -8,13 +8,20 @@ vwl2 wl2_source 0 pwl(0 0 30.25n 0 30.3n {vdd} 36.25n {vdd} 36.3n 0)
 rwl2 wl2_source wl_in2 50
 vwl4 wl4_source 0 pwl(0 0 50.25n 0 50.3n {vdd} 56.25n {vdd} 56.3n 0)
 rwl4 wl4_source wl_in4 50
-rwl6 wl_in6 vss 50
+rwl5 wl_in5 vss 50
 vcsel0 csel0_source 0 pulse(0 {vdd} 14.25n 50p 50p 3.95n 20n)
 rcsel0 csel0_source csel_in0 50
 vstrobe strobe_source 0 pulse(0 {vdd} 15.25n 50p 50p 1.95n 20n)
 rstrobe strobe_source strobe_in 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50
+
+* DUMMY WORD LINES
+* Even rows only, so dwl_blb is the reference line's dummy.
+vdwl_bl dwl_bl_source 0 pulse({vdd} 0 8.25n 50p 50p 7.95n 20n)
+rdwl_bl dwl_bl_source dwl_bl_in 50
+vdwl_blb dwl_blb_source 0 pulse({vdd} 0 8.25n 50p 50p 1.95n 20n)
+rdwl_blb dwl_blb_source dwl_blb_in 50
 
 .include benches/group_drive.spice
 

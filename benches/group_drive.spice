@@ -2,7 +2,8 @@
 * Accesses start at 0 ns and repeat every 20 ns. Every control edge lands 0.25 ns after its clock edge,
 * the sequencer's clock-to-output time. The group's lines are wl0 to wl15, dwl_bl, dwl_blb, eq_line, iso,
 * oc, fg, sepb, vbl, csel0 to csel3, write_enable, wd0, strobe and data_out. The deck defines unc (1 for an
-* uncompensated latch) and drives wl_in0, wl_in2, wl_in4, wl_in6, csel_in0, write_enable_in, wd_in0 and strobe_in.
+* uncompensated latch) and drives wl_in0, wl_in2, wl_in4, wl_in5, dwl_bl_in, dwl_blb_in, csel_in0,
+* write_enable_in, wd_in0 and strobe_in.
 
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}
@@ -22,20 +23,13 @@ rsense sense_source sense_in 50
 vsep sep_source 0 pulse(0 {vdd} 14.25n 50p 50p 3.95n 20n)
 rsep sep_source sep_in 50
 
-* DUMMY WORD LINES
-* Even rows only, so dwl_blb is the reference line's dummy.
-vdwl_bl dwl_bl_source 0 pulse({vdd} 0 8.25n 50p 50p 7.95n 20n)
-rdwl_bl dwl_bl_source dwl_bl_in 50
-vdwl_blb dwl_blb_source 0 pulse({vdd} 0 8.25n 50p 50p 1.95n 20n)
-rdwl_blb dwl_blb_source dwl_blb_in 50
-
 * LINE DRIVERS
-* The macro's driver chain for the lines that these benches use. Rows other than 0, 2, 4 and 6 are
+* The macro's driver chain for the lines that these benches use. Rows other than 0, 2, 4 and 5 are
 * held low at the group, so their shifters are left out to keep the runs short.
 xbuf_wl0 wl_buf0 wl_in0 vdd vss sg13g2_buf_1
 xbuf_wl2 wl_buf2 wl_in2 vdd vss sg13g2_buf_1
 xbuf_wl4 wl_buf4 wl_in4 vdd vss sg13g2_buf_1
-xbuf_wl6 wl_buf6 wl_in6 vdd vss sg13g2_buf_1
+xbuf_wl5 wl_buf5 wl_in5 vdd vss sg13g2_buf_1
 xbuf_dwl_bl dwl_bl_buf dwl_bl_in vdd vss sg13g2_buf_1
 xbuf_dwl_blb dwl_blb_buf dwl_blb_in vdd vss sg13g2_buf_1
 xbuf_eq eq_buf eq_in vdd vss sg13g2_buf_1
@@ -52,7 +46,7 @@ xbuf_wd0 wd0 wd_in0 vdd vss sg13g2_buf_1
 xshift_wl0 wl_buf0 wl0 vdd vpp vss wl_shifter
 xshift_wl2 wl_buf2 wl2 vdd vpp vss wl_shifter
 xshift_wl4 wl_buf4 wl4 vdd vpp vss wl_shifter
-xshift_wl6 wl_buf6 wl6 vdd vpp vss wl_shifter
+xshift_wl5 wl_buf5 wl5 vdd vpp vss wl_shifter
 xshift_dwl_bl dwl_bl_buf dwl_bl vdd vpp vss wl_shifter
 xshift_dwl_blb dwl_blb_buf dwl_blb vdd vpp vss wl_shifter
 xshift_eq eq_buf eq_line vdd vpp vss wl_shifter
@@ -65,7 +59,7 @@ rcsel2 csel2 vss 1
 rcsel3 csel3 vss 1
 rwl1 wl1 vss 1
 rwl3 wl3 vss 1
-rwl5 wl5 vss 1
+rwl6 wl6 vss 1
 rwl7 wl7 vss 1
 rwl8 wl8 vss 1
 rwl9 wl9 vss 1
@@ -80,7 +74,7 @@ rwl15 wl15 vss 1
 xwire_wl0 wl0 vss cparasitic C=8f
 xwire_wl2 wl2 vss cparasitic C=8f
 xwire_wl4 wl4 vss cparasitic C=8f
-xwire_wl6 wl6 vss cparasitic C=8f
+xwire_wl5 wl5 vss cparasitic C=8f
 xwire_dwl_bl dwl_bl vss cparasitic C=8f
 xwire_dwl_blb dwl_blb vss cparasitic C=8f
 xwire_eq eq_line vss cparasitic C=10f
@@ -95,7 +89,7 @@ xwire_vbl vbl vss cparasitic C=15f
 xload_wl0 wl0 vss cparasitic C=12f
 xload_wl2 wl2 vss cparasitic C=12f
 xload_wl4 wl4 vss cparasitic C=12f
-xload_wl6 wl6 vss cparasitic C=12f
+xload_wl5 wl5 vss cparasitic C=12f
 xload_dwl_bl dwl_bl vss cparasitic C=12f
 xload_dwl_blb dwl_blb vss cparasitic C=12f
 xload_eq eq_line vss cparasitic C=60f

@@ -9,11 +9,18 @@ vwl0 wl0_source 0 pulse(0 {vdd} 10.25n 50p 50p 5.95n 20n)
 rwl0 wl0_source wl_in0 50
 rwl_in2 wl_in2 vss 50
 rwl_in4 wl_in4 vss 50
-rwl_in6 wl_in6 vss 50
+rwl_in5 wl_in5 vss 50
 rcsel0 csel_in0 vss 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50
 rstrobe strobe_in vss 50
+
+* DUMMY WORD LINES
+* Row 0 is even, so dwl_blb is the reference line's dummy.
+vdwl_bl dwl_bl_source 0 pulse({vdd} 0 8.25n 50p 50p 7.95n 20n)
+rdwl_bl dwl_bl_source dwl_bl_in 50
+vdwl_blb dwl_blb_source 0 pulse({vdd} 0 8.25n 50p 50p 1.95n 20n)
+rdwl_blb dwl_blb_source dwl_blb_in 50
 
 .include benches/group_drive.spice
 
