@@ -9,9 +9,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlists cosim test checkerboard crossings clean
+.PHONY: all netlists cosim layout picture test checkerboard crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -39,6 +39,24 @@ $(COSIM): $(RTL)
 	@test -s $@
 	@grep -o 'array_out\|control_out' build/cosim/sequencer_cosim_obj_dir/outputs.h | tr '\n' ' ' \
 	    | grep -qx 'array_out control_out ' || { echo "cosim: unexpected output order" >&2; exit 1; }
+
+# LAYOUT
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout
+STRIP_GDS := build/layout/sense_strip.gds
+
+layout: $(STRIP_GDS)
+
+$(STRIP_GDS): layout/sense_strip.py
+	@mkdir -p build/layout
+	rm -f $@
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/sense_strip.py
+	@test -s $@
+
+picture: doc/sense_strip.png
+
+doc/sense_strip.png: $(STRIP_GDS) layout/picture.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/picture.py
 
 # TESTS
 test: all

@@ -100,3 +100,17 @@ crowbar in its cross-coupled stage. Split-input limiters and a tapered output br
 0.25 pJ, and the figure above is with that shifter. Six vpp lines toggle in every access, so the
 shifters still dominate the vpp share. The vdd share is not broken down yet. The row stays pending
 after this first attempt.
+
+Sensitivity calibration from one row
+------------------------------------
+
+With odd rows in the bench, we first calibrated from a single access of row 0 and took the slope
+from neighbouring columns. The odd row's cells then missed their first setting by up to 7 mV,
+because their coupling comes through the other dummy cell and carries its own mismatch, and the
+slope from row 0 was 5 % off the local slope of the odd cells. The counted signal came out at
+24.61 mV at ss_cold (two samples), too close to the 24 mV bound of the own row.
+
+Every pass now reads the counted cells themselves (rows 4 and 5). Pass 1 reads them at known
+levels, pass 2 at the levels that the slope of neighbouring cells gives, and pass 3 corrects each
+cell along the secant through its own two readings. Two samples each at ss_cold and fs_hot then gave
+24.95 to 25.06 mV.

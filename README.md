@@ -120,6 +120,8 @@ On a fresh machine with the IHP SG13G2 kit under $PDK_ROOT, from the root of a c
 ```
 make checkerboard       # build, then the whole-macro checkerboard at tt (8 runs)
 make test               # build, then the unit tests
+make layout             # the sense strip's GDS in build/layout
+make picture            # doc/sense_strip.png from that GDS
 ```
 
 `bash .ci/run` installs what it needs, builds everything from source, runs the unit tests and
@@ -153,7 +155,8 @@ minutes that CI aims at and inside its 120 minute limit. Build and unit tests ta
 | xschem/ | leaf schematics and the xschemrc that points at the kit |
 | spice/ | sense_strip, kappa_group, line_drivers, kappa_macro and the sequencer's d_cosim hookup |
 | rtl/ | sequencer and its cosim wrapper |
+| layout/ | the KLayout script of the sense strip, its picture script and the project's own rule measurement |
 | benches/ | one ngspice deck a bench, with two shared fixtures and the read-back script |
-| tests/ | pytest tests, with cases/ for inputs written here |
-| signoff/ | kappa.toml, the locked kappa.limits.toml and pending |
+| tests/ | pytest tests, with cases/ for inputs written here and faults/ for planted faults |
+| signoff/ | kappa.toml, the locked kappa.limits.toml, strip.toml for the drawn strip, and pending |
 | doc/ | design_review.rst and design_notes.rst |
