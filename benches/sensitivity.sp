@@ -107,11 +107,12 @@ let coupling_mv = maximum(abs(coupling))*1000
 print coupling_mv
 source $ROOT/benches/cell_levels.ngs
 reset
-tran 20p 36n
+tran 20p 38.2n
 source $ROOT/benches/pair_signal.ngs
 
 * COUNTED READS
-* Resolve time runs from the sense edge until the pair has split by half of vdd.
+* Resolve time runs from the sense edge until the pair has split by half of vdd. A pair that has not
+* split that far when sense ends at 18 ns is given the whole 5.75 ns.
 let half_vdd = v(vdd)[0]/2
 let errors = 0
 let signal_min_mv = 1000*minimum(abs(signal))
@@ -123,10 +124,12 @@ while slot lt 8
   let column = slot - 4*access
   let t_sense = 20n*access + 12.25n
   let t_done = 20n*access + 15.9n
+  let t_end = 20n*access + 18n
   meas tran bl_done find v(xgroup.bl$&column) at=$&t_done
   meas tran blb_done find v(xgroup.blb$&column) at=$&t_done
   let split = abs(v(xgroup.bl$&column) - v(xgroup.blb$&column))
-  meas tran t_split when split=$&half_vdd rise=1 from=$&t_sense
+  let t_split = 20n*access + 18n
+  meas tran t_split when split=$&half_vdd rise=1 from=$&t_sense to=$&t_end
   if signal[slot]*(bl_done - blb_done) le 0
     let errors = errors + 1
   end
