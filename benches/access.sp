@@ -27,7 +27,7 @@ rdwl_blb dwl_blb_source dwl_blb_in 50
 
 * GROUP
 xgroup wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl_bl dwl_blb
-+ eq_line iso oc fg sepb vbl csel0 csel1 csel2 csel3 write_enable wd0 strobe data_out vdd vss kappa_group
++ eq_line iso oc fg sepb vbl csel0 csel1 csel2 csel3 write_enable wd0 strobe data_out vdd vdd vss kappa_group
 .include spice/kappa_group.spice
 .include spice/sense_strip.spice
 

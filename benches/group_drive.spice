@@ -53,7 +53,8 @@ xshift_eq eq_buf eq_line vdd vpp vss wl_shifter
 xshift_iso iso_buf iso vdd vpp vss wl_shifter
 xshift_oc oc_buf oc vdd vpp vss wl_shifter
 xfooter bias_buf sense_buf fg vdd vss footer_driver
-xdivider vbl vdd vss vbl_divider
+* The divider's charge return is sized for the 16 latches of the macro, so sepb is held high here.
+xdivider vbl vdd vss eq_line vdd vbl_divider
 rcsel1 csel1 vss 1
 rcsel2 csel2 vss 1
 rcsel3 csel3 vss 1

@@ -1,5 +1,6 @@
 * power: supply power from vdd and vpp together, reading rows 0 to 7 back to back at 50 MHz
 * The average is taken over the last seven of eight reads. The sequencer's own power is not simulated.
+* Each block's energy per access is printed by supply in pJ. load_vdd_pj is the bench's output load.
 .model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
 
 vvdd vdd 0 {vdd}
@@ -33,15 +34,49 @@ runcompensated uncompensated vss 50
 
 .control
 save v(vdd) v(vpp) i(vvdd) i(vvpp) v(xmacro.xgroup0.bl0) v(xmacro.vbl)
++ i(vmeter_vdd_wl) i(vmeter_vdd_dwl_bl) i(vmeter_vdd_dwl_blb) i(vmeter_vdd_eq) i(vmeter_vdd_iso)
++ i(vmeter_vdd_oc) i(vmeter_vdd_buffers) i(vmeter_vdd_footer) i(vmeter_vdd_divider) i(vmeter_vdd_latch)
++ i(vmeter_vdd_mux) i(vmeter_vpp_wl) i(vmeter_vpp_dwl_bl) i(vmeter_vpp_dwl_blb) i(vmeter_vpp_eq)
++ i(vmeter_vpp_iso) i(vmeter_vpp_oc)
 tran 50p 164n
+
+* TOTAL
 let supply = -(v(vdd)*i(vvdd) + v(vpp)*i(vvpp))
 let from_vpp = -v(vpp)*i(vvpp)
 meas tran energy integ supply from=24n to=164n
 meas tran energy_vpp integ from_vpp from=24n to=164n
 let total_uw = energy/140n*1e6
 let vpp_uw = energy_vpp/140n*1e6
+let total_pj = energy/7*1e12
+let vpp_pj = energy_vpp/7*1e12
+let vdd_pj = total_pj - vpp_pj
+print total_uw vpp_uw total_pj vpp_pj vdd_pj
+
+* BLOCKS
+let metered_pj = 0
+let metered_vdd_pj = 0
+foreach block wl dwl_bl dwl_blb eq iso oc
+  let power = v(vpp)*i(vmeter_vpp_$block)
+  meas tran energy_block integ power from=24n to=164n
+  let {$block}_vpp_pj = energy_block/7*1e12
+  let metered_pj = metered_pj + energy_block/7*1e12
+  print {$block}_vpp_pj
+end
+foreach block wl dwl_bl dwl_blb eq iso oc buffers footer divider latch mux
+  let power = v(vdd)*i(vmeter_vdd_$block)
+  meas tran energy_block integ power from=24n to=164n
+  let {$block}_vdd_pj = energy_block/7*1e12
+  let metered_pj = metered_pj + energy_block/7*1e12
+  let metered_vdd_pj = metered_vdd_pj + energy_block/7*1e12
+  print {$block}_vdd_pj
+end
+let load_vdd_pj = vdd_pj - metered_vdd_pj
+let unmetered_pj = total_pj - metered_pj - load_vdd_pj
+print load_vdd_pj unmetered_pj
+
+* BITLINE AND REFERENCE
 meas tran bl_compensated find v(xmacro.xgroup0.bl0) at=153.8n
 meas tran vbl_level find v(xmacro.vbl) at=153.8n
 let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
-print total_uw vpp_uw bl_minus_vbl_mv
+print bl_minus_vbl_mv
 .endc
