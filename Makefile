@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlists cosim layout picture test checkerboard crossings clean
+.PHONY: all netlists cosim layout picture test checkerboard crossings offset-table clean
 
 all: netlists cosim layout
 
@@ -77,6 +77,11 @@ crossings: all
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/kappa.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	    -j 4 --out build/crossings/signoff | tee build/crossings/crossings.log
+
+# OFFSET CONTRIBUTORS
+# Mismatch on one device group at a time, outside sign-off; the copies and runs stay under build/.
+offset-table: all
+	$(PYTHON) benches/offset_table.py --samples 20 --jobs 3
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* offset: input-referred offset of one compensating latch, by bisection on the cell level, then uncompensated
+* offset: input-referred offset of one compensating latch, by a bracketed secant search on the cell level, then uncompensated
 * The signal is the change in pair difference from just before the word line rises to just before sense.
 * Sub-millivolt signals need the tighter tolerance.
 .option reltol=1e-4
@@ -45,14 +45,43 @@ xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 csel0 csel1 csel2 csel3 write_enable wd
 
 .control
 save v(bl0) v(blb0) v(vbl)
+let modes = 2
+
+* Vectors made before the first transient live in the constant plot and stay visible in later ones.
 let mode = 0
-while mode lt 2
+let signal_low = 0
+let split_low = 0
+let stored_low = 0
+let level_low = 0
+let signal_high = 0
+let split_high = 0
+let stored_high = 0
+let level_high = 0
+while mode lt modes
   alterparam unc = $&mode
-  let low = 0.23
-  let high = 0.73
-  let step = 0
-  while step lt 9
-    let middle = (low + high)/2
+
+  * SEARCH
+  * The pair difference at 14.9 ns grows smoothly with the signal for about 10 mV either side of the
+  * threshold, so a secant on it lands close to the threshold. Each step lands 0.29 mV past the
+  * estimate, so that the next run is likely to close the bracket. The search ends when two runs
+  * with opposite decisions are no more than 0.977 mV of cell level apart, the final bracket of a
+  * nine-step bisection over 0.23 to 0.73 V.
+  let resolution = 0.5/512
+  let middle = 0.48
+  let gain = 10
+  let slope = 0.3
+  let have_low = 0
+  let have_high = 0
+  let low = 0
+  let high = 0
+  let decided_low = 0
+  let decided_high = 0
+  let last_level = 0
+  let last_decided = 0
+  let last_signal = 0
+  let runs = 0
+  let searching = 1
+  while searching = 1
     alterparam vcell = $&middle
     reset
     tran 50p 15n
@@ -61,27 +90,121 @@ while mode lt 2
     meas tran before_sense find pair at=12.25n
     meas tran at_sep find pair at=14.25n
     meas tran decided find pair at=14.9n
-    if decided gt 0
-      let high = middle
-    else
-      let low = middle
+    meas tran bl_compensated find v(bl0) at=10.2n
+    meas tran vbl_level find v(vbl) at=10.2n
+    let signal = before_sense - before_wl
+    let runs = runs + 1
+
+    * slopes from the last two runs
+    if runs gt 1
+      if abs(middle - last_level) gt 1e-6
+        let slope = (signal - last_signal)/(middle - last_level)
+        if abs(decided) lt 0.45
+          if abs(last_decided) lt 0.45
+            if abs(decided - last_decided) gt 1e-4
+              let gain = (decided - last_decided)/(middle - last_level)
+            end
+          end
+        end
+      end
     end
-    let step = step + 1
+
+    * figures of each end of the bracket
+    if decided gt 0
+      let have_high = 1
+      let high = middle
+      let decided_high = decided
+      let signal_high = signal
+      let split_high = abs(at_sep)
+      let stored_high = before_wl
+      let level_high = bl_compensated - vbl_level
+    else
+      let have_low = 1
+      let low = middle
+      let decided_low = decided
+      let signal_low = signal
+      let split_low = abs(at_sep)
+      let stored_low = before_wl
+      let level_low = bl_compensated - vbl_level
+    end
+    let last_level = middle
+    let last_decided = decided
+    let last_signal = signal
+
+    * next cell level
+    if abs(decided) lt 0.45
+      let estimate = middle - decided/gain
+    else
+      let estimate = middle + 0.006/slope
+      if decided gt 0
+        let estimate = middle - 0.006/slope
+      end
+      if runs = 1
+        let estimate = middle - signal/slope
+      end
+    end
+    let push = 0.3*resolution
+    if estimate lt middle
+      let push = -push
+    end
+    let estimate = estimate + push
+    if have_low*have_high = 1
+      if high - low le resolution
+        let searching = 0
+      end
+      let estimate = low - decided_low*(high - low)/(decided_high - decided_low)
+      if estimate - low lt high - estimate
+        let estimate = estimate + 0.3*resolution
+      else
+        let estimate = estimate - 0.3*resolution
+      end
+      if estimate le low + 0.1*resolution
+        let estimate = (low + high)/2
+      end
+      if estimate ge high - 0.1*resolution
+        let estimate = (low + high)/2
+      end
+    end
+    if runs ge 12
+      let searching = 0
+    end
+    let middle = estimate
   end
-  let offset_mv = (before_sense - before_wl)*1000
-  let split_at_sep_mv = abs(at_sep)*1000
-  meas tran bl_compensated find v(bl0) at=10.2n
-  meas tran vbl_level find v(vbl) at=10.2n
-  let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
+
+  * FIGURES
+  * The signal at the threshold is interpolated between the two ends of the final bracket, and the
+  * other figures are those of the end nearer to it.
+  if have_low*have_high = 0
+    echo "offset search found no bracket"
+    quit 1
+  end
+  if high - low gt resolution
+    echo "offset search did not converge"
+    quit 1
+  end
+  let share = -decided_low/(decided_high - decided_low)
+  let offset_mv = (signal_low + share*(signal_high - signal_low))*1000
+  if share lt 0.5
+    let split_at_sep_mv = split_low*1000
+    let stored_mv = stored_low*1000
+    let bl_minus_vbl_mv = level_low*1000
+  else
+    let split_at_sep_mv = split_high*1000
+    let stored_mv = stored_high*1000
+    let bl_minus_vbl_mv = level_high*1000
+  end
+  let search_runs = runs
   if mode = 0
     let compensated_mv = offset_mv
     let compensated_split_mv = split_at_sep_mv
-    let compensated_stored_mv = before_wl*1000
-    print compensated_mv compensated_split_mv compensated_stored_mv bl_minus_vbl_mv
+    let compensated_stored_mv = stored_mv
+    let compensated_runs = search_runs
+    print compensated_mv compensated_split_mv compensated_stored_mv bl_minus_vbl_mv compensated_runs
   else
     let uncompensated_mv = offset_mv
     let uncompensated_split_mv = split_at_sep_mv
-    print uncompensated_mv uncompensated_split_mv
+    let uncompensated_runs = search_runs
+    print uncompensated_mv uncompensated_split_mv uncompensated_runs
   end
   let mode = mode + 1
 end

@@ -71,7 +71,8 @@ runcompensated uncompensated vss 50
 .ic v(xmacro.xgroup0.xcolumn0.s0)={0.75*vdd} v(xmacro.xgroup0.xcolumn1.s0)={0.25*vdd}
 
 .control
-save v(xmacro.xgroup0.xcolumn0.s0) v(xmacro.xgroup0.xcolumn1.s0) v(data_out0) v(xmacro.xgroup0.bl0) v(xmacro.vbl) v(vdd)
+save v(xmacro.xgroup0.xcolumn0.s0) v(xmacro.xgroup0.xcolumn1.s0) v(data_out0) v(xmacro.vbl) v(vdd)
+save v(xmacro.xgroup0.bl0) v(xmacro.xgroup0.blb0) v(xmacro.xgroup0.bl1) v(xmacro.xgroup0.blb1) v(xmacro.wl0) v(xmacro.fg)
 tran 50p 5446n 0 2n
 meas tran one_restored find v(xmacro.xgroup0.xcolumn0.s0) at=420n
 meas tran zero_restored find v(xmacro.xgroup0.xcolumn1.s0) at=420n
@@ -85,4 +86,27 @@ let half = v(vdd)[0]/2
 let read_errors = (first_read lt half) + (second_read lt half)
 let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
 print one_v zero_v one_restored zero_restored read_errors bl_minus_vbl_mv
+
+* SIGNALS OF THE SECOND READ
+* The second read starts 5020 ns after the first, so its word line rises after 5434.25 ns and its
+* footer line after 5436.25 ns. The signal is the change in pair difference between the two, and
+* a zero's negative change is printed with its sign reversed.
+let one_pair = v(xmacro.xgroup0.bl0) - v(xmacro.xgroup0.blb0)
+let zero_pair = v(xmacro.xgroup0.bl1) - v(xmacro.xgroup0.blb1)
+meas tran one_before_wl find one_pair at=5434.2n
+meas tran one_before_sense find one_pair at=5436.2n
+meas tran zero_before_wl find zero_pair at=5434.2n
+meas tran zero_before_sense find zero_pair at=5436.2n
+meas tran one_bl find v(xmacro.xgroup0.bl0) at=5434.2n
+meas tran zero_bl find v(xmacro.xgroup0.bl1) at=5434.2n
+meas tran vbl_second find v(xmacro.vbl) at=5434.2n
+let one_signal_mv = (one_before_sense - one_before_wl)*1000
+let zero_signal_mv = (zero_before_wl - zero_before_sense)*1000
+let one_level_mv = (one_bl - vbl_second)*1000
+let zero_level_mv = (zero_bl - vbl_second)*1000
+let signal_min_mv = one_signal_mv
+if zero_signal_mv lt one_signal_mv
+  let signal_min_mv = zero_signal_mv
+end
+print one_signal_mv zero_signal_mv signal_min_mv one_level_mv zero_level_mv
 .endc

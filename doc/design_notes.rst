@@ -97,9 +97,26 @@ Read power over the limit
 The power bench gave 249.3 uW at tt against 150 uW (vpp 121 uW, vdd 128 uW). The first word-line
 shifter drew about 0.63 pJ of its own per rise and fall, four times the line it drives, mostly
 crowbar in its cross-coupled stage. Split-input limiters and a tapered output brought it to about
-0.25 pJ, and the figure above is with that shifter. Six vpp lines toggle in every access, so the
-shifters still dominate the vpp share. The vdd share is not broken down yet. The row stays pending
-after this first attempt.
+0.25 pJ, and 249.3 uW is with that shifter (attempt 1).
+
+The power bench now meters every block's supply pins (kappa_core carries one vdd or vpp pin per
+function, and the bench ties each through a 0 V source), so each attempt below has a breakdown.
+All figures are from the power bench at tt.
+
+- Attempt 2, the equalizer on lv NMOS (0.6u/0.13u) with a vdd-level eq line from a kit buffer:
+  226.8 uW, but the equalizer did not work. At ss_cold an lv device with its gate at vdd and its
+  source at vbl passes about 20 nA, so bl0 stayed 280 mV above vbl and the access bench found no
+  output edge. The equalizer stays on hv devices and a vpp line.
+- Attempt 3, the shifter's pre-driver and output stage halved: 226.5 uW.
+- Attempt 4, the shifter's output stage sized for the heaviest line (M10 1.5u, M11 0.6u, M6 0.6u,
+  kick capacitor about 2 fF): 214.3 uW on the schematic strip. The vpp share fell from 2.42 to
+  1.72 pJ an access.
+- Attempts 5 and 6 added the vbl charge return described below (216.7 and 215.7 uW).
+
+The largest items left are the footer driver (0.87 pJ, because its replica diode of 16 um2 sits
+on the footer line and doubles its gate load), the latches and their restore, and the eq, iso
+and oc lines. The drawn strip adds its wiring to the latch and line loads. The row stays pending
+with these records.
 
 Sensitivity calibration from one row
 ------------------------------------
@@ -114,3 +131,58 @@ Every pass now reads the counted cells themselves (rows 4 and 5). Pass 1 reads t
 levels, pass 2 at the levels that the slope of neighbouring cells gives, and pass 3 corrects each
 cell along the secant through its own two readings. Two samples each at ss_cold and fs_hot then gave
 24.95 to 25.06 mV.
+
+Equalize level pumped down by san
+---------------------------------
+
+With the restore fixed, vbl still sat up to 80 mV below vdd/2 after back-to-back accesses. Current
+probes on the equalizer of pair 0 at tt showed san (about 17 fF, discharged to vss by sense) taking
+9.6 fC from vbl at every equalize while sap (about 7 fF, at vdd) returned only 4.2 fC. The pairs
+are far stiffer than the divider, so a lower divider impedance would have cost power for little
+gain.
+
+vbl_divider now has a charge return: a 70 fF cap_cmim is filled from vdd while sepb is low and
+emptied into vbl while eq is high. The san excess and the return both scale with vdd, so one size
+serves every corner. A first size of 160 fF lifted vbl 32 mV above vdd/2 at tt. With 70 fF the rows
+bench ended at vdd/2 + 6 mV at ss_cold and vdd/2 - 7 mV at ff_hot, on the schematic strip.
+
+Holding sap on san until sep
+----------------------------
+
+To keep the restore pair out of the decision, an lv NMOS (MS, 0.3u/0.13u) held sap on san until
+sep. When sense and sep end together, sap then discharges through MS and the footer, so both san
+and sap take charge from vbl at equalize. The rows bench at ss_cold ended with vbl at 0.301 V, and
+a ten-access run at tt at 0.449 V against 0.592 V without MS. Its offset benefit was within the
+sampling noise (restore-pair sigma 2.16 to 2.04 mV over 20 samples), because the restore pair acts
+mostly after sep, when the split is still only a few millivolts at the threshold.
+
+MS was removed. The restore pair became 2u/0.26u, the same W/L with four times the area, which
+halves its threshold difference. Its contribution fell from 2.16 to 0.97 mV (20 samples at tt).
+
+Slow sense at ss_cold on the drawn strip
+----------------------------------------
+
+The first extraction of the strip (152 fF of wiring, 12 fF on each bitline, 11.5 fF on san, and 9.4
+against 6.7 fF on the inner nodes d1 and d2) gave 5.34 ns from word line to output for a zero at
+ss_cold, against 4.46 ns on the schematic. After sense the drivers, 1u/1u with about 0.4 V of gate
+drive, barely moved the pair: the split grew from 84 to 87 mV in the first 1.5 ns, and the data
+lines opened onto an undecided pair.
+
+The layout was redrawn with both sides of each latch routed alike (d1 and d2 within 0.15 fF, bl and
+blb within 0.14 fF) and with shorter bitline stubs, which brought the wiring to 140 fF. The drivers
+became 2u/1u, which doubles their gain at the same gate drive and halves their threshold
+difference. On the first extraction this alone gave 4.90 ns at ss_cold.
+
+Layout traps in the strip script
+--------------------------------
+
+- ptap1 takes its x length as w, so the first ties stood upright into the n-well (NW.c, NW.f).
+- Each PCell draws its own pSD, and the mirrored restore PMOS came 0.14 um apart (pSD.b). One pSD
+  box now covers each PMOS row.
+- A via stack from Metal1 to Metal3 left a 0.29 um Metal2 pad (M2.d). Pads are now at least 0.5 um.
+- Short Metal2 lanes centred between grid points ended off the 5 nm grid. Lane ends are snapped.
+- A script that raises SystemExit with a message still leaves ``klayout -zz`` with exit status 0.
+  The script prints its error and calls ``sys.exit(1)``, and make checks that the GDS was written.
+- In strip.toml, listing the schematic-only blocks among the cells made the row fail for want of
+  their layouts. Only comp_latch, bitline_eq and sense_strip are listed, and the other netlists
+  come in through the spice includes.

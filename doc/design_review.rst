@@ -130,3 +130,84 @@ Second reading
      - vss ripple in antiphase. The bench prints the vdd - vss ripple at the pins and gives no
        figure below 60 mV.
      - ripple_rows, ripple_at_pins
+
+Review of the first whole-macro circuit
+---------------------------------------
+
+The landed circuit was read again as netlists and waveforms, with the offset bench rerun one device
+group at a time. The cases and what was done for each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - serious
+     - Compensation ends on a ramp, 70 to 255 mV below vbl over the corners, so a held zero's
+       signal could fall under the model's 40 mV at the low end.
+     - Not settled. The held one's and zero's signals are now measured on transistors after the
+       5 us hold at every corner and bounded by own rows at the plan's budget (one at least 100 mV,
+       zero at least 60 mV). The level itself still runs outside 100 to 150 mV and is printed.
+     - held_one_signal, held_zero_signal (retention bench); bl_minus_vbl_mv of every reading bench
+   * - L2
+     - serious
+     - The restore pair takes part in the decision and compensation stores about two thirds of the
+       drivers' threshold difference.
+     - Contributor table (design notes). The restore pair, the largest group, became 2u/0.26u and
+       the drivers 2u/1u. A sap hold device was tried and removed, because it pumped vbl. The
+       stored share is not raised.
+     - offset_sigma, offset_ratio; ``make offset-table``
+   * - L3
+     - serious
+     - read_power 249 uW against 150 uW, vdd share not broken down.
+     - The power bench meters every block. Shifter output stages resized, a charge return added.
+       An lv equalizer failed at ss_cold. The row stays pending with its attempts.
+     - read_power and its breakdown printed by the power bench; signoff/pending
+   * - L4
+     - minor
+     - Residual word-line coupling after the dummy cells up to 9.7 mV against a 5 mV budget.
+     - Not fixed. The sensitivity bench now measures each counted cell's own coupling. The held
+       signals already include it, and their rows hold.
+     - coupling_mv of the sensitivity bench; held_zero_signal
+   * - L5
+     - minor
+     - vbl up to 80 mV below vdd/2 after back-to-back accesses.
+     - san takes more charge from vbl at equalize than sap returns. A switched 70 fF charge return
+       in vbl_divider gives it back.
+     - vbl_v of the rows bench
+   * - L6
+     - serious
+     - CI took 468.5 CPU-minutes, 61 minutes on 8 cores.
+     - The offset search became a bracketed secant (8.7 transients a sample against 18). The
+       sensitivity bench reads its counted cells in every pass and ends its calibration passes at
+       the sense edge.
+     - CI stage times; README CPU table
+   * - L7
+     - minor
+     - The strip benches read even rows only.
+     - The sensitivity bench reads even row 4 and odd row 5 in every pass, with opposite
+       polarities, so both dummy cells serve as reference with mismatch on.
+     - sense_25mv, strip_25mv
+   * - L8
+     - minor
+     - Word line to output is set by the strobe at 15 ns, with 0.47 ns left for the drawn strip's
+       wiring.
+     - Strobe kept. The first extraction took 0.88 ns at ss_cold and missed, so the layout was
+       balanced and the drivers widened (design notes).
+     - access_time on the extracted strip
+   * - L9
+     - minor
+     - ``make test`` on a fresh machine stops with no pytest.
+     - The test target installs tests/requirements.txt first, and CI calls that target.
+     - .ci/run in a fresh clone
+   * - L10
+     - minor
+     - No bench shows the shifters' start-up.
+     - Start-up bench: vpp before and after vdd, 1 us and 10 ns ramps, highest level of any word
+       line or oc before reset ends. A planted fault (kick capacitor on the wrong node) must fail it.
+     - startup_lines_low; fault kick_cap_on_b

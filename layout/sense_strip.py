@@ -1,4 +1,5 @@
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_strip.py
+import math
 import os
 import sys
 
@@ -12,15 +13,15 @@ SLICES = 4
 # DEVICES
 # Copied from xschem/comp_latch.sch and xschem/bitline_eq.sch: PCell, w, l (um), fingers, drain, gate, source.
 DEVICES = {
-    "MN1": ("nmos", 1.0, 1.0, 2, "d1", "bl", "san"),
-    "MN2": ("nmos", 1.0, 1.0, 2, "d2", "blb", "san"),
+    "MN1": ("nmos", 2.0, 1.0, 2, "d1", "bl", "san"),
+    "MN2": ("nmos", 2.0, 1.0, 2, "d2", "blb", "san"),
     "MI1": ("nmosHV", 0.3, 0.45, 1, "d1", "iso", "blb"),
     "MI2": ("nmosHV", 0.3, 0.45, 1, "d2", "iso", "bl"),
     "MO1": ("nmosHV", 0.3, 0.45, 1, "d1", "oc", "bl"),
     "MO2": ("nmosHV", 0.3, 0.45, 1, "d2", "oc", "blb"),
     "MF": ("nmos", 2.0, 0.5, 1, "san", "fg", "vss"),
-    "MP1": ("pmos", 1.0, 0.13, 1, "bl", "blb", "sap"),
-    "MP2": ("pmos", 1.0, 0.13, 1, "blb", "bl", "sap"),
+    "MP1": ("pmos", 2.0, 0.26, 1, "bl", "blb", "sap"),
+    "MP2": ("pmos", 2.0, 0.26, 1, "blb", "bl", "sap"),
     "MH": ("pmos", 2.0, 0.13, 1, "sap", "sepb", "vdd"),
     "ME0": ("nmosHV", 0.3, 0.45, 1, "bl", "eq", "blb"),
     "ME1": ("nmosHV", 0.3, 0.45, 1, "bl", "eq", "vbl"),
@@ -32,6 +33,7 @@ DEVICES = {
 # FLOORPLAN
 # Rows from the bottom. A fingered device appears once per finger. A "dummy" is one more driver
 # finger with every terminal on san, so it is shorted and LVS drops it.
+# san and sap share the middle column, so every san terminal lies below every sap terminal.
 FLOORPLAN = [
     "ptap",
     ["MF"],
@@ -41,15 +43,21 @@ FLOORPLAN = [
     ["MO1", "MO2"],
     ["ME1", "ME2"],
     ["ME0"],
-    ["ME3", "ME4"],
+    ["ME3"],
+    ["ME4"],
     "ptap",
     ["MP1", "MP2"],
     ["MH"],
     "ntap",
 ]
 DUMMY_OF = "MN1"
-TRACKS = ["bl", "d1", "san", "sap", "d2", "blb"]  # Metal3, left to right in a slice
-FULL_TRACKS = ["bl", "blb"]
+TURNED = ["ME3"]  # san on the blb side, which evens out the bitline loads
+
+# TRACKS
+# Metal3 column of each net, in track pitches from the slice axis. The slice is mirror symmetric.
+TRACKS = {"bl": -2, "d1": -1, "san": 0, "sap": 0, "d2": 1, "blb": 2}
+PAIRS = [("d1", "d2"), ("bl", "blb")]  # drawn over the same length
+TO_TOP = ["bl", "blb"]  # ports at the top edge
 GLOBALS = ["eq", "iso", "oc", "fg", "sepb", "vbl"]  # shared by the slices, run across the strip
 RAILS = {"ptap": "vss", "ntap": "vdd"}
 PORTS = ["bl0", "blb0", "bl1", "blb1", "bl2", "blb2", "bl3", "blb3",
@@ -67,7 +75,11 @@ PSD = (14, 0)
 THICK_OXIDE = (44, 0)
 
 # SPACINGS
-LANE_PITCH = 0.5       # Metal2 lanes and Metal3 tracks
+LANE_PITCH = 0.5       # Metal2 lanes
+TRACK_PITCH = 0.6      # Metal3 columns
+LANE_SPACE = 0.25      # Metal2 ends that share a lane
+TRACK_SPACE = 0.21     # Metal3 ends that share a column (M3.b)
+GRID = 0.005
 PAD = 0.29             # via landing, 0.05 endcap on every side
 CUT = 0.19
 CONTACT = 0.16
@@ -173,12 +185,10 @@ class Device:
         self.width = self.footprint.width()
 
     def place(self, left, bottom, mirror):
-        # mirrored devices keep the drain on the outer side of a symmetric pair
         if mirror:
             self.trans = pya.DTrans(pya.DTrans.M90, pya.DVector(left + self.footprint.right, bottom - self.active.bottom))
         else:
             self.trans = pya.DTrans(pya.DVector(left - self.footprint.left, bottom - self.active.bottom))
-        top.insert(pya.DCellInstArray(self.cell.cell_index(), self.trans))
         self.placed_active = self.trans * self.active
         self.placed_gate = self.trans * self.gate
         drain, gate, source = self.nets
@@ -186,10 +196,59 @@ class Device:
         self.pins = [(drain, strips[0]), (source, strips[-1])]
         self.gate_net = gate
 
+    def insert(self):
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), self.trans))
+
+
+def track_x(slice_index, net):
+    return slice_index * PITCH + PITCH / 2 + TRACKS[net] * TRACK_PITCH
+
+
+def arrange(row_devices, center, bottom):
+    total = sum(d.width for d in row_devices) + DEVICE_GAP * (len(row_devices) - 1)
+    if total > PITCH - 2 * PAD:
+        fail(f"row {[d.name for d in row_devices]} is {total:.2f} um wide, more than PITCH allows")
+    left = center - total / 2
+    for device in row_devices:
+        # a device whose drain goes to a right-hand track is mirrored, so every drain faces its own track
+        side = TRACKS.get(device.nets[0], 0)
+        mirror = side > 0 if side else left + device.width / 2 > center + 1e-6
+        mirror ^= device.name in TURNED
+        device.place(left, bottom, mirror)
+        left += device.width + DEVICE_GAP
+
+
+def lane_extent(net, points, slice_index=0):
+    if net not in TRACKS:
+        return None
+    points = points + [track_x(slice_index, net)]
+    start, end = min(points) - PAD / 2, max(points) + PAD / 2
+    if end - start < 0.6:
+        start, end = (start + end) / 2 - 0.3, (start + end) / 2 + 0.3
+    return math.floor(start / GRID) * GRID, math.ceil(end / GRID) * GRID
+
+
+def pack(extents):
+    # Nets whose lane pieces keep LANE_SPACE apart share one lane. A global net takes a lane of its
+    # own next to the active, which keeps it away from the gate lines of the row below at the straps.
+    extents = dict(sorted(extents.items(), key=lambda item: item[1] is not None))
+    lanes = []
+    index = {}
+    for net, extent in extents.items():
+        for k, used in enumerate(lanes):
+            if extent and all(e and (extent[1] + LANE_SPACE <= e[0] or extent[0] >= e[1] + LANE_SPACE) for e in used):
+                used.append(extent)
+                index[net] = k
+                break
+        else:
+            lanes.append([extent])
+            index[net] = len(lanes) - 1
+    return index, len(lanes)
+
 
 for name, spec in DEVICES.items():
     for net in spec[4:]:
-        if net not in TRACKS + GLOBALS + list(RAILS.values()):
+        if net not in list(TRACKS) + GLOBALS + list(RAILS.values()):
             fail(f"{name} net {net} is in neither TRACKS nor GLOBALS")
 for name in DEVICES:
     placed = sum(row.count(name) for row in FLOORPLAN if not isinstance(row, str))
@@ -207,8 +266,8 @@ def row_kind(row):
 
 
 # ROWS
-# Each device row has Metal2 lanes on one side of its active, one lane a net, and gate contacts
-# on the other. Lanes face the rail of a supply that a terminal carries, otherwise down.
+# Each device row has Metal2 lanes on one side of its active and gate contacts on the other.
+# Lanes face the rail of a supply that a terminal carries, otherwise down.
 strip_width = SLICES * PITCH
 y = 0.0
 previous_kind = None
@@ -217,6 +276,7 @@ tracks = {}      # (slice, net): [y]
 row_extents = []  # (kind, bottom, top) of every row
 rail_rows = []
 rising = []      # supply strips waiting for the rail above
+below_gates = None  # kind and gate line of a row below whose one gate net is on top
 
 for index, row in enumerate(FLOORPLAN):
     kind = row_kind(row)
@@ -241,6 +301,7 @@ for index, row in enumerate(FLOORPLAN):
         rail_rows.append((index, RAILS[row], rail_y - RAIL_WIDTH / 2, rail_y + RAIL_WIDTH / 2))
         row_extents.append((kind, y, y + height))
         y += height
+        below_gates = None
         continue
 
     devices = [[Device(name) for name in row] for _ in range(SLICES)]
@@ -254,18 +315,28 @@ for index, row in enumerate(FLOORPLAN):
         elif not (isinstance(below, str) and RAILS[below] in supplies):
             fail(f"row {row} needs a {sorted(supplies)} rail beside it")
 
-    lane_nets = []
+    # lanes from the first slice
+    arrange(devices[0], PITCH / 2, 0.0)
+    pin_points = {}
     gate_nets = []
     for device in devices[0]:
-        for net in (device.nets[0], device.nets[2]):
-            if net not in lane_nets and net not in RAILS.values():
-                lane_nets.append(net)
-        if device.nets[1] not in gate_nets:
-            gate_nets.append(device.nets[1])
+        for net, strip in device.pins:
+            if net not in RAILS.values():
+                pin_points.setdefault(net, []).append(strip.center().x)
+        if device.gate_net not in gate_nets:
+            gate_nets.append(device.gate_net)
+    lane_index, lane_count = pack({net: lane_extent(net, points) for net, points in pin_points.items()})
+    lane_nets = list(pin_points)
 
     # row extent measured from the active edge on the lane side
-    lane_depth = LANE_OFFSET + LANE_PITCH * (len(lane_nets) - 1) + PAD / 2 if lane_nets else ENDCAP
+    lane_depth = LANE_OFFSET + LANE_PITCH * (lane_count - 1) + PAD / 2 if lane_nets else ENDCAP
     gate_depth = GATE_OFFSET + LANE_PITCH * (len(gate_nets) - 1) + 0.18
+
+    # A row whose one gate net is the line on top of the row below is turned over and shares that line.
+    shared = below_gates is not None and below_gates[0] == kind and list(below_gates[1]) == gate_nets and not supplies
+    if shared:
+        direction = 1
+        y = below_gates[1][gate_nets[0]] + GATE_OFFSET - gate_depth
     active_height = max(d.active.height() for d in devices[0])
     if direction < 0:
         active_bottom = y + lane_depth
@@ -275,21 +346,14 @@ for index, row in enumerate(FLOORPLAN):
         active_bottom = y + gate_depth
         gate_edge, lane_edge = active_bottom, active_bottom + active_height
         high = lane_edge + lane_depth
-    lane_y = {net: lane_edge + direction * (LANE_OFFSET + LANE_PITCH * k) for k, net in enumerate(lane_nets)}
+    lane_y = {net: lane_edge + direction * (LANE_OFFSET + LANE_PITCH * lane_index[net]) for net in lane_nets}
     gate_y = {net: gate_edge - direction * (GATE_OFFSET + LANE_PITCH * k) for k, net in enumerate(gate_nets)}
 
     for slice_index, row_devices in enumerate(devices):
-        center = slice_index * PITCH + PITCH / 2
-        total = sum(d.width for d in row_devices) + DEVICE_GAP * (len(row_devices) - 1)
-        if total > PITCH - 2 * PAD:
-            fail(f"row {row} is {total:.2f} um wide, more than PITCH allows")
-        track_x = {net: center + (k - (len(TRACKS) - 1) / 2) * LANE_PITCH for k, net in enumerate(TRACKS)}
-        left = center - total / 2
+        arrange(row_devices, slice_index * PITCH + PITCH / 2, active_bottom)
         lane_points = {}
         for device in row_devices:
-            mirror = left + device.width / 2 > center + 1e-6
-            device.place(left, active_bottom, mirror)
-            left += device.width + DEVICE_GAP
+            device.insert()
 
             # source and drain
             for net, strip in device.pins:
@@ -329,20 +393,17 @@ for index, row in enumerate(FLOORPLAN):
             net = key[1] if isinstance(key, tuple) else key
             ly = gate_y[net] if isinstance(key, tuple) else lane_y[net]
             if net in TRACKS:
-                points = points + [track_x[net]]
-                square(VIA[2], track_x[net], ly, CUT)
+                square(VIA[2], track_x(slice_index, net), ly, CUT)
                 tracks.setdefault((slice_index, net), []).append(ly)
-            start, end = min(points) - PAD / 2, max(points) + PAD / 2
-            if end - start < 0.6:
-                start, end = (start + end) / 2 - 0.3, (start + end) / 2 + 0.3
-            if net not in TRACKS:
+                start, end = lane_extent(net, points, slice_index)
+            else:
                 start, end = 0, strip_width
             box(METAL[2], start, ly - PAD / 2, end, ly + PAD / 2)
 
     # global gate lines on Metal1, global lanes on Metal2
     for net in gate_nets:
-        if net not in TRACKS:
-            box(METAL[1], 0, gate_y[net] - 0.15, strip_width, gate_y[net] + 0.15)
+        if net not in TRACKS and not shared:
+            box(METAL[1], 0, gate_y[net] - 0.1, strip_width, gate_y[net] + 0.1)
             net_lines.setdefault(net, []).append((1, gate_y[net]))
     for net in lane_nets:
         if net not in TRACKS:
@@ -350,17 +411,41 @@ for index, row in enumerate(FLOORPLAN):
 
     row_extents.append((kind, y, high))
     y = high
+    single = len(gate_nets) == 1 and gate_nets[0] not in TRACKS
+    below_gates = (kind, gate_y) if direction < 0 and single else None
 
 strip_height = y
 
 # TRACKS
+# The two nets of a pair run over the union of their lengths, so both see the same load.
 for (slice_index, net), points in tracks.items():
-    x = slice_index * PITCH + PITCH / 2 + (TRACKS.index(net) - (len(TRACKS) - 1) / 2) * LANE_PITCH
+    partner = [a if b == net else b for a, b in PAIRS if net in (a, b)]
+    if partner:
+        points = points + tracks.get((slice_index, partner[0]), [])
     low, high = min(points) - PAD / 2, max(points) + PAD / 2
-    if net in FULL_TRACKS:
-        low, high = 0, strip_height
-        label(3, f"{net}{slice_index}", x, high - 0.2)
+    if net in TO_TOP:
+        high = strip_height
+        label(3, f"{net}{slice_index}", track_x(slice_index, net), high - 0.2)
+    for (other_slice, other), other_points in tracks.items():
+        if other != net and other_slice == slice_index and TRACKS[other] == TRACKS[net]:
+            gap = max(min(other_points) - PAD / 2 - high, low - max(other_points) - PAD / 2)
+            if gap < TRACK_SPACE - 1e-6:
+                fail(f"tracks {net} and {other} come {gap:.2f} um apart in their shared column")
+    x = track_x(slice_index, net)
     box(METAL[3], x - PAD / 2, low, x + PAD / 2, high)
+
+# EDGE SHIELDS
+# A vss column stands where the neighbouring slice would have its bitline, so the outer bitlines
+# carry the same load as the inner ones.
+shield_low = min(min(points) for (slice_index, net), points in tracks.items() if net in TO_TOP) - PAD / 2
+for x in (track_x(-1, TO_TOP[1]), track_x(SLICES, TO_TOP[0])):
+    box(METAL[3], x - PAD / 2, shield_low, x + PAD / 2, strip_height)
+    for _, net, low, high in rail_rows:
+        if net == "vss" and low > shield_low:
+            rail_y = (low + high) / 2
+            box(METAL[1], x, rail_y - 0.145, min(max(x, 0), strip_width), rail_y + 0.145)
+            via_stack(x, rail_y, 1, 3)
+            box(METAL[2], x - PAD / 2, rail_y - 0.25, x + PAD / 2, rail_y + 0.25)  # M2.d
 
 # STRAPS
 # A global net drawn in more than one row is joined by a Metal3 strap beyond the last slice.
@@ -381,13 +466,14 @@ for net, lines in net_lines.items():
 # One NWell or ThickGateOx box for each run of neighbouring rows that need it
 for kind, layer, margin in (("well", NWELL, 0.35), ("thick", THICK_OXIDE, 0.0)):
     runs = []
+    previous = None
     for row_kind_name, low, high in row_extents:
-        if row_kind_name != kind:
-            continue
-        if runs and low - runs[-1][1] <= KIND_GAP:
-            runs[-1][1] = high
-        else:
-            runs.append([low, high])
+        if row_kind_name == kind:
+            if previous == kind:
+                runs[-1][1] = high
+            else:
+                runs.append([low, high])
+        previous = row_kind_name
     side = 0.4 if kind == "well" else 0.0
     for low, high in runs:
         box(layer, -side, low - margin, strip_width + side, high + margin)

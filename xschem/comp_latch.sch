@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {DRIVERS} 0 -200 0 0 0.4 0.4 {}
-T {long channel: Vt near 0.22 V at tt and 0.33 V at ss_cold leaves headroom under vbl} 0 -160 0 0 0.2 0.2 {}
+T {long channel: Vt near 0.22 V at tt and 0.33 V at ss_cold leaves headroom under vbl; 2u wide so sense still regenerates at ss_cold with the drawn wiring} 0 -160 0 0 0.2 0.2 {}
 T {ISOLATION AND OFFSET SWITCHES} 400 -200 0 0 0.4 0.4 {}
 T {minimum hv size: least charge injection and least load on the vpp lines} 400 -160 0 0 0.2 0.2 {}
 T {FOOTER} 1200 -200 0 0 0.4 0.4 {}
 T {biased to a few uA in compensation, fully on for sense} 1200 -160 0 0 0.2 0.2 {}
 T {RESTORE} 1400 -200 0 0 0.4 0.4 {}
-T {acts only after the split is decided; short channel so a line pulled down by its dummy cell at the word-line edge is back at vdd before equalize} 1400 -160 0 0 0.2 0.2 {}
+T {acts only after the split is decided; twice the minimum length and width halves the threshold difference that it adds after sep, and the same W/L keeps the restore back at vdd before equalize} 1400 -160 0 0 0.2 0.2 {}
 T {header wide enough to lift sap within 1 ns} 1800 -160 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=iso}
 C {ipin.sym} -300 -180 0 0 {name=p2 lab=oc}
@@ -23,12 +23,12 @@ C {iopin.sym} -300 -80 0 0 {name=p7 lab=san}
 C {iopin.sym} -300 -60 0 0 {name=p8 lab=sap}
 C {iopin.sym} -300 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 -20 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=bl}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=d1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=san}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=blb}
 C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=d2}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=san}
@@ -58,12 +58,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l25 lab=fg}
 C {lab_pin.sym} 1220 -30 0 0 {name=l26 lab=san}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l29 lab=blb}
 C {lab_pin.sym} 1420 -30 0 0 {name=l30 lab=sap}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=bl}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l33 lab=bl}
 C {lab_pin.sym} 1620 -30 0 0 {name=l34 lab=sap}
 C {lab_pin.sym} 1620 30 0 0 {name=l35 lab=blb}
