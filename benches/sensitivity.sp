@@ -94,11 +94,16 @@ source $ROOT/benches/pair_signal.ngs
 
 * PASS 3
 * The secant through each cell's two readings sets its last level, and also gives its coupling,
-* the pair change with the cell at its line's compensated level.
+* the pair change with the cell at its line's compensated level. Where the known level already lay
+* within 50 mV of the setting, the secant is ill-conditioned and the neighbours' slope serves.
 let coupling = vector(8)
 let slot = 0
 while slot lt 8
-  let cell_slope = (tran2.signal[slot] - tran1.first_signal[slot])/(tran1.level[slot] - tran1.first_level[slot])
+  let cell_slope = tran1.slope[slot]
+  let step = tran1.level[slot] - tran1.first_level[slot]
+  if abs(step) gt 0.05
+    let cell_slope = (tran2.signal[slot] - tran1.first_signal[slot])/step
+  end
   let coupling[slot] = tran2.signal[slot] - cell_slope*(tran1.level[slot] - tran2.reference[slot])
   let level[slot] = tran1.level[slot] + (tran1.sign[slot]*tran1.target - tran2.signal[slot])/cell_slope
   let slot = slot + 1

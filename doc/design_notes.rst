@@ -159,6 +159,59 @@ mostly after sep, when the split is still only a few millivolts at the threshold
 MS was removed. The restore pair became 2u/0.26u, the same W/L with four times the area, which
 halves its threshold difference. Its contribution fell from 2.16 to 0.97 mV (20 samples at tt).
 
+Offset contributors
+-------------------
+
+``make offset-table`` reruns the offset bench at tt in compensated mode with mismatch left on one
+device group at a time (the kit's mm_ok=0 on every other device, in copies of the netlists under
+build/), 20 samples a group with the seeds 1 to 20. It prints each group's offset sigma beside the
+sigma of the stored pair difference just before the word line rises. The first table was made on
+the circuit with 1u/1u drivers and the 1u/0.13u restore pair, all in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Offset sigma
+     - Stored sigma
+   * - drivers
+     - 1.32
+     - 2.96
+   * - iso switches
+     - 0.39
+     - 0.41
+   * - oc switches
+     - 0.62
+     - 0.62
+   * - equalizer
+     - 0.06
+     - 0.06
+   * - restore pair
+     - 2.16
+     - 0.02
+   * - header and footer
+     - 0.00
+     - 0.00
+   * - cells and dummy cells
+     - 0.43
+     - 0.35
+
+The drivers' stored sigma is about 54 % of their threshold difference (5.5 mV sigma for 1u/1u in
+the kit's mismatch model), so compensation holds only half of it in the 4 ns window. The restore
+pair stores nothing before the word line but adds 2.16 mV after sep, where the split at the
+threshold is still only a few millivolts. With the pair at 2u/0.26u its group fell to 0.97 mV (the
+same seeds). The drivers then became 2u/1u for the drawn strip's sake, which halves their threshold
+difference. The groups were not rerun on that circuit. The 40-sample offset bench at tt gave
+1.86 mV compensated and 4.58 mV uncompensated, a ratio of 2.47 against the stretch 2.5.
+
+What stands between the circuit and the stretch ratio is the drivers' stored share. Compensation
+settles only over its last 2 ns, because the footer line reaches its bias level near 6 ns and the
+lines are still moving at 8 ns. More current or time would deepen the descent, which already reaches
+about 160 mV below vbl at ff_hot. The oc switches (0.62 mV) come next. The groups add up to less
+than the whole (1.8 mV against 2.43 mV in a 40-sample run with the resized pair and the sap hold device below), which is
+either sampling error at 20 samples or devices in no group (mux, footer driver, shifters). That
+difference was not measured.
+
 Slow sense at ss_cold on the drawn strip
 ----------------------------------------
 
@@ -186,3 +239,12 @@ Layout traps in the strip script
 - In strip.toml, listing the schematic-only blocks among the cells made the row fail for want of
   their layouts. Only comp_latch, bitline_eq and sense_strip are listed, and the other netlists
   come in through the spice includes.
+
+Ill-conditioned secant in the sensitivity bench
+-----------------------------------------------
+
+At ff with slow passives and vdd 1.32 V (a crossing run), the known level of 0.62 V already gave
++24.6 mV on one cell, so its second setting moved by less than a millivolt and the secant through
+the two readings was mostly noise. The counted signal came out at 23.53 mV and the printed coupling
+at 63.7 mV. Where the two settings lie within 50 mV of each other the bench now uses the slope of
+the neighbouring cells, and the same corner gave 24.97 to 25.09 mV with a coupling of 6.4 mV.
