@@ -146,6 +146,12 @@ emptied into vbl while eq is high. The san excess and the return both scale with
 serves every corner. A first size of 160 fF lifted vbl 32 mV above vdd/2 at tt. With 70 fF the rows
 bench ended at vdd/2 + 6 mV at ss_cold and vdd/2 - 7 mV at ff_hot, on the schematic strip.
 
+The drawn strip and the 2u drivers added about 10 fF of wiring and junction to every san, and the
+rows bench ended 58 mV (ss_cold) and 70 mV (fs_hot, tt) below vdd/2 again. The return grew to about
+340 fF (cap_cmim 15 um square) with its switches doubled. After the eight reads of the power bench,
+vbl then sat 1 mV above vdd/2 at tt, 10 mV above at ss_cold and 12 mV below at ff_hot (165 fF had
+left it 42 mV low at tt).
+
 Holding sap on san until sep
 ----------------------------
 
