@@ -113,6 +113,10 @@ All figures are from the power bench at tt.
   1.72 pJ an access.
 - Attempts 5 and 6 added the vbl charge return described below (216.7 and 215.7 uW).
 
+The later changes for sense speed, matching and signal raised it again. With the strip extracted
+from its layout, 2u/1u drivers, a 2u/0.26u restore pair, 3.4 um cells and the larger charge return,
+the power bench gives 271.6 uW at tt (vpp 1.97 pJ, vdd 3.46 pJ an access).
+
 The largest items left are the footer driver (0.87 pJ, because its replica diode of 16 um2 sits
 on the footer line and doubles its gate load), the latches and their restore, and the eq, iso
 and oc lines. The drawn strip adds its wiring to the latch and line loads. The row stays pending

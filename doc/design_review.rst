@@ -171,8 +171,10 @@ group at a time. The cases and what was done for each:
    * - L4
      - minor
      - Residual word-line coupling after the dummy cells up to 9.7 mV against a 5 mV budget.
-     - Not fixed. The sensitivity bench now measures each counted cell's own coupling. The held
-       signals already include it, and their rows hold.
+     - Not fixed. The sensitivity bench now measures each counted cell's own coupling (4.4 to 6.4
+       mV at the crossings). Its cause was not established. One candidate, not tested, is that the
+       dummy cells are isolated at 8 ns, before the oc and iso edges move the lines. The held
+       signals already include the coupling, and their rows hold.
      - coupling_mv of the sensitivity bench; held_zero_signal
    * - L5
      - minor

@@ -33,13 +33,16 @@ core runs from vdd (1.08 to 1.32 V) and the word lines and switches from a boost
 
 The equalizer sets each pair, its latch's common source san and its restore node sap to vbl (vdd/2).
 The isolation switches then open, the offset switches diode-connect each NMOS driver to its own
-bitline, and the footer sinks a few microamps for 4 ns. Both bitlines fall about 120 mV, and each
-settles at its own driver's threshold above san, so the pair holds the drivers' threshold
-difference. The flip-flop is closed again before the word line rises, and at sense the footer gate
-goes to vdd, so both drivers gain the same overdrive at once. The pin uncompensated holds the
-isolation switches on and skips compensation, which gives a conventional latch on the same
-devices for comparison. Two dummy cells per column, one on each line, take the same word-line charge
-and capacitance on the reference line as the selected cell on the other.
+bitline, and the footer sinks a few microamps for 4 ns. Both bitlines fall 50 to 160 mV over the
+corners, and each ends near its own driver's threshold above san, so the pair holds most of the
+drivers' threshold difference. The flip-flop is closed again before the word line rises, and at
+sense the footer gate goes to vdd, so both drivers gain the same overdrive at once. The pin
+uncompensated holds the isolation switches on and skips compensation, which gives a conventional
+latch on the same devices for comparison. Two dummy cells per column, one on each line, take the
+same word-line charge and capacitance on the reference line as the selected cell on the other.
+
+At every equalize san takes more charge from vbl than sap gives back. A switched capacitor in
+vbl_divider, filled from vdd during sep and emptied into vbl during equalize, returns it.
 
 ## Ports
 
