@@ -83,32 +83,89 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
-models through `signoff run` and `signoff sim` on signoff/kappa.toml. The worst value over the
-corners and samples of the row is given. The model rows are not built yet.
+Every figure below comes from one run of `bash .ci/run` in a fresh clone (`signoff run` on
+signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by layout/sense_strip.py and
+simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
+whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
+The worst value over the corners and samples of each row is given.
 
-| Row | Limit | Figure | Worst at | Source | Run |
+| Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error, signal 24.95 to 25.03 mV | all 200 runs | schematic strip | sensitivity |
-| offset_sigma | at most 5 mV | 3.16 mV sigma | tt, 40 samples | schematic | offset |
-| offset_uncompensated (stretch) | ratio at least 2.5 | 5.08 mV sigma, ratio 1.61 | tt, 40 samples | schematic | offset |
-| access_time | at most 5 ns | 4.53 ns | sf_cold | schematic strip | access |
-| checkerboard_typical | 0 bits | 0 bits, 8 runs | tt | schematic macro | checkerboard |
-| corner_rows | 0 bits | 0 bits, 10 runs | every corner | schematic macro | rows |
-| ripple_rows | 0 bits | 0 bits | every corner | schematic macro | ripple |
-| retention_one | at least 0.85 V | 1.024 V | fs_hot | schematic macro | retention |
-| retention_zero | at most 0.2 V | -0.027 V | ff_hot | schematic macro | retention |
-| read_power | at most 150 uW | 249.3 uW (missed) | tt | schematic macro | power |
+| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.78 to 25.17 mV | every corner | extracted strip | sensitivity |
+| offset_sigma | at most 5 mV | 2.03 mV sigma | tt, 40 samples | schematic latch | offset |
+| offset_uncompensated (stretch) | ratio at least 2.5 | 4.58 mV sigma, ratio 2.25 (not met) | tt, 40 samples | schematic latch | offset |
+| access_time | at most 5 ns | 4.57 ns | sf_cold | extracted strip | access |
+| checkerboard_typical | 0 bits | 0 bits, 8 runs | tt | macro, extracted strip | checkerboard |
+| corner_rows | 0 bits | 0 bits, 10 runs | every corner | macro, extracted strip | rows |
+| ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
+| retention_one | at least 0.85 V | 0.959 V | fs_hot | macro, extracted strip | retention |
+| retention_zero | at most 0.2 V | 0.039 V | fs_hot | macro, extracted strip | retention |
+| read_power | at most 150 uW | 271.6 uW (missed, pending) | tt | macro, extracted strip | power |
 | model_signal, model_margin | 10 %, 40 mV | not built | | model | |
 | sequencer rows | | not built | | RTL and flow | |
 
-The project's own rows hold the sensitivity bench's applied signal to 25 +- 1 mV and the vdd - vss
-ripple at the macro pins to at least 60 mV (270.8 mV at fs_hot, because the package LC rings).
-The residual word-line coupling on the pair after the dummy cells reaches 9.7 mV over the
-sensitivity runs, against 5 mV in the budget, and the bitlines sit 70 to 255 mV below vbl after
-compensation against a planned 100 to 150 mV. vbl itself sits up to 80 mV below vdd/2 after back-to-back accesses. These
-are printed by every reading bench and are open design points.
-The noise of the clocked latch has not been estimated yet (it will come from .noise, as an estimate).
+The project's own rows:
+
+| Row | Limit | Figure | Worst at | Bench |
+|---|---|---|---|---|
+| sensitivity_signal_low, _high | 24 to 26 mV | 24.78 to 25.17 mV | fs_hot | sensitivity |
+| ripple_at_pins | at least 60 mV | 271.4 mV | fs_hot | ripple |
+| held_one_signal | at least 100 mV | 130.1 mV | fs_hot | retention |
+| held_zero_signal | at least 60 mV | 93.7 mV | fs_hot | retention |
+| startup_lines_low | at most 0.3 V | 0.026 V | sf_cold | startup |
+| strip_25mv (strip.toml) | 0 errors | 0, no mismatch | every corner | sensitivity |
+| strip_tie_distance (strip.toml) | at most 20 um | 10.66 um | | rules |
+| strip_wide_spacing (strip.toml) | 0 | 0 | | rules |
+
+The held signals are the change in pair difference on the stored cell's own column, from just
+before the word line rises to just before sense, in the read after the 5 us hold. The same run
+printed, without a row on them:
+- residual word-line coupling of each counted cell, 1.5 to 9.4 mV (fs_hot the worst), against 5 mV
+  in the budget;
+- bitlines 45 to 157 mV below vbl after compensation (ss_cold to ff_hot), against a planned 100 to
+  150 mV;
+- vbl at the last access of the rows bench within 16 mV of vdd/2 at every corner;
+- the pair split by half of vdd 3.0 to 3.9 ns after the sense edge at 25 mV.
+
+Both planted faults were caught: kick_cap_on_b (the shifter's kick capacitor on the wrong node)
+fails startup_lines_low, and header_source_open (a header source strap short of the vdd rail) fails
+LVS of the strip. The noise of the clocked latch has not been estimated yet (it will come from
+.noise, as an estimate). doc/crossings.rst gives the crossing runs outside CI.
+
+## Sense strip layout
+
+![sense strip](doc/sense_strip.png)
+
+layout/sense_strip.py draws the four latches and equalizers of a group at a 3.6 um column-pair
+pitch (14.4 x 45.75 um, 779 um2). In each slice, from the bottom: the footer, the two drivers as
+six fingers in the order dummy A B B A dummy, a substrate tie row, the thick-oxide switches (iso,
+oc, equalizer), a second tie row, the restore pair and the header, and the n-well tie. Both sides of
+every latch are routed alike, so d1 and d2 differ by at most 0.15 fF and bl and blb by at most
+0.14 fF of extracted wiring. bl and blb run through each slice on Metal3 so the cell columns can
+abut. The strip passes the kit's DRC deck with zero errors and matches its schematic in LVS.
+
+## Power
+
+The power bench meters every block's supply pins (kappa_core gives each function its own vdd or
+vpp pin, and kappa_macro ties them). Energy of one read at tt, 50 MHz, from the CI run:
+
+| Block | vpp (pJ) | vdd (pJ) |
+|---|---|---|
+| eq line and its shifter | 0.604 | 0.031 |
+| iso line and its shifter | 0.342 | 0.031 |
+| oc line and its shifter | 0.348 | 0.031 |
+| word line and its shifter | 0.237 | 0.031 |
+| dwl_bl and its shifter | 0.217 | 0.031 |
+| dwl_blb and its shifter | 0.226 | 0.031 |
+| latches and restore (16) | | 1.454 |
+| footer driver | | 0.868 |
+| divider with its charge return | | 0.339 |
+| kit buffers of the vdd lines | | 0.306 |
+| column muxes and output latches | | 0.298 |
+| total | 1.974 | 3.457 |
+
+That is 271.6 uW against the 150 uW of the specification. The row stays pending with its attempts
+in doc/design_notes.rst.
 
 ## Sign-off
 
@@ -132,24 +189,24 @@ make picture            # doc/sense_strip.png from that GDS
 
 ## CPU time
 
-One access of the whole macro (about 1,250 PSP devices) takes 33 s of one thread at tt with the
-default tolerance, and 57 s with reltol=1e-4, which only the offset bench keeps. The plan counted 10
-to 17 s. Each run is one thread. The figures below are from one sign-off of the strip and macro
-benches on 8 cores; the checkerboard figure is from its own run.
+Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run
+above, taken from each run folder's times. One macro access costs about 33 s of one thread at tt.
 
-| Bench | Runs | CPU each | CPU in all |
-|---|---|---|---|
-| checkerboard, 32 accesses, tt | 8 | 17 min | 135 min |
-| rows, 16 accesses, 5 corners, 2 patterns | 10 | 9 to 11 min | about 100 min |
-| ripple, 16 accesses spaced by an idle cycle, 5 corners | 5 | about 12 min | about 60 min |
-| retention, 2 accesses and a 5 us hold, 5 corners | 5 | 2 min | 10 min |
-| power, 8 reads, tt | 1 | 5 min | 5 min |
-| access, one group, 5 corners | 5 | 15 s | 1 min |
-| sensitivity, one group, 3 passes, 40 samples at 5 corners | 200 | 40 s | about 130 min |
-| offset, bisection in both modes, 40 samples | 40 | 100 s | about 65 min |
+| Bench | Runs | Accesses a run | CPU each | CPU in all |
+|---|---|---|---|---|
+| checkerboard, tt | 8 | 32 | 17 min | 137 min |
+| rows, 5 corners, 2 patterns | 10 | 16 | 9 min | 88 min |
+| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 10 to 11 min | 51 min |
+| retention, 5 corners | 5 | 2 and a 5 us hold | 2.4 min | 12 min |
+| power, tt | 1 | 8 | 4.6 min | 4.6 min |
+| access, one group, 5 corners | 5 | 3 | 17 s | 1.4 min |
+| startup, 5 corners | 5 | none | 22 s | 1.8 min |
+| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two) | 47 s | 158 min |
+| offset, secant search in both modes, 40 samples | 40 | 6 to 10 transients of 15 ns | 54 s | 36 min |
 
-The whole `signoff run` in CI took 468.5 CPU-minutes and 61 minutes on 8 cores, against the 30
-minutes that CI aims at and inside its 120 minute limit. Build and unit tests take under 15 s.
+The whole `signoff run` took 496 CPU-minutes and 65 minutes on 8 cores (3893 s), of which the strip
+configuration took under 2 minutes. That is over the 60 minutes that CI must keep to, and over the
+30 minutes that it aims at. Build and unit tests take 23 s.
 
 ## Layout of the repository
 
@@ -162,4 +219,5 @@ minutes that CI aims at and inside its 120 minute limit. Build and unit tests ta
 | benches/ | one ngspice deck a bench, with two shared fixtures and the read-back script |
 | tests/ | pytest tests, with cases/ for inputs written here and faults/ for planted faults |
 | signoff/ | kappa.toml, the locked kappa.limits.toml, strip.toml for the drawn strip, and pending |
-| doc/ | design_review.rst and design_notes.rst |
+| doc/ | design_review.rst, design_notes.rst, crossings.rst and the layout picture |
+| crossings/ | the configuration of the crossing runs, outside CI |
