@@ -187,7 +187,8 @@ group at a time. The cases and what was done for each:
      - CI took 468.5 CPU-minutes, 61 minutes on 8 cores.
      - The offset search became a bracketed secant (8.7 transients a sample against 18). The
        sensitivity bench reads its counted cells in every pass and ends its calibration passes at
-       the sense edge.
+       the sense edge. The drawn strip then made every access dearer, and CI took 496 CPU-minutes,
+       65 minutes on 8 cores. Still open: the sensitivity bench (158 CPU-minutes) is the next cut.
      - CI stage times; README CPU table
    * - L7
      - minor
@@ -200,7 +201,7 @@ group at a time. The cases and what was done for each:
      - Word line to output is set by the strobe at 15 ns, with 0.47 ns left for the drawn strip's
        wiring.
      - Strobe kept. The first extraction took 0.88 ns at ss_cold and missed, so the layout was
-       balanced and the drivers widened (design notes).
+       balanced and the drivers widened (design notes). The CI run gave 4.57 ns at sf_cold.
      - access_time on the extracted strip
    * - L9
      - minor
