@@ -176,51 +176,67 @@ Offset contributors
 device group at a time (the kit's mm_ok=0 on every other device, in copies of the netlists under
 build/), 20 samples a group with the seeds 1 to 20. It prints each group's offset sigma beside the
 sigma of the stored pair difference just before the word line rises. The first table was made on
-the circuit with 1u/1u drivers and the 1u/0.13u restore pair, all in mV:
+the circuit with 1u/1u drivers and the 1u/0.13u restore pair, the second on the circuit as it
+stands (2u/1u drivers, 2u/0.26u restore pair, 3.4 um cells), all in mV:
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Offset sigma
-     - Stored sigma
+     - Offset sigma, first
+     - Stored sigma, first
+     - Offset sigma, now
+     - Stored sigma, now
    * - drivers
      - 1.32
      - 2.96
+     - 1.18
+     - 2.10
    * - iso switches
      - 0.39
      - 0.41
+     - 0.54
+     - 0.42
    * - oc switches
      - 0.62
      - 0.62
+     - 0.50
+     - 0.50
    * - equalizer
      - 0.06
      - 0.06
+     - 0.07
+     - 0.07
    * - restore pair
      - 2.16
      - 0.02
+     - 0.69
+     - 0.02
    * - header and footer
+     - 0.00
+     - 0.00
      - 0.00
      - 0.00
    * - cells and dummy cells
      - 0.43
      - 0.35
+     - 0.41
+     - 0.25
 
-The drivers' stored sigma is about 54 % of their threshold difference (5.5 mV sigma for 1u/1u in
-the kit's mismatch model), so compensation holds only half of it in the 4 ns window. The restore
-pair stores nothing before the word line but adds 2.16 mV after sep, where the split at the
-threshold is still only a few millivolts. With the pair at 2u/0.26u its group fell to 0.97 mV (the
-same seeds). The drivers then became 2u/1u for the drawn strip's sake, which halves their threshold
-difference. The groups were not rerun on that circuit. The 40-sample offset bench at tt gave
-1.86 mV compensated and 4.58 mV uncompensated, a ratio of 2.47 against the stretch 2.5.
+The drivers' stored sigma is about 54 % of their threshold difference in both tables (5.5 mV sigma
+for 1u/1u and 3.9 mV for 2u/1u in the kit's mismatch model), so compensation holds only half of it
+in the 4 ns window. The restore pair stores nothing before the word line but adds its share after
+sep, where the split at the threshold is still only a few millivolts. Its group fell from 2.16 to
+0.69 mV with the larger pair. The groups of the second table add up to 1.60 mV (root sum of
+squares), against 2.03 mV for the whole in the 40-sample offset bench of the CI run, which gave
+4.58 mV uncompensated, a ratio of 2.25 against the stretch 2.5.
 
 What stands between the circuit and the stretch ratio is the drivers' stored share. Compensation
 settles only over its last 2 ns, because the footer line reaches its bias level near 6 ns and the
 lines are still moving at 8 ns. More current or time would deepen the descent, which already reaches
-about 160 mV below vbl at ff_hot. The oc switches (0.62 mV) come next. The groups add up to less
-than the whole (1.8 mV against 2.43 mV in a 40-sample run with the resized pair and the sap hold device below), which is
-either sampling error at 20 samples or devices in no group (mux, footer driver, shifters). That
-difference was not measured.
+about 157 mV below vbl at ff_hot. The restore pair, the iso and the oc switches come next, at about
+0.5 to 0.7 mV each. The difference between the sum of the groups and the whole is either sampling
+error at 20 samples or devices in no group (mux, footer driver, shifters), and was not measured.
 
 Slow sense at ss_cold on the drawn strip
 ----------------------------------------
