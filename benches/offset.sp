@@ -193,17 +193,16 @@ while mode lt modes
     let stored_mv = stored_high*1000
     let bl_minus_vbl_mv = level_high*1000
   end
-  let search_runs = runs
   if mode = 0
     let compensated_mv = offset_mv
     let compensated_split_mv = split_at_sep_mv
     let compensated_stored_mv = stored_mv
-    let compensated_runs = search_runs
+    let compensated_runs = runs
     print compensated_mv compensated_split_mv compensated_stored_mv bl_minus_vbl_mv compensated_runs
   else
     let uncompensated_mv = offset_mv
     let uncompensated_split_mv = split_at_sep_mv
-    let uncompensated_runs = search_runs
+    let uncompensated_runs = runs
     print uncompensated_mv uncompensated_split_mv uncompensated_runs
   end
   let mode = mode + 1

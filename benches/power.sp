@@ -59,15 +59,15 @@ foreach block wl dwl_bl dwl_blb eq iso oc
   let power = v(vpp)*i(vmeter_vpp_$block)
   meas tran energy_block integ power from=24n to=164n
   let {$block}_vpp_pj = energy_block/7*1e12
-  let metered_pj = metered_pj + energy_block/7*1e12
+  let metered_pj = metered_pj + {$block}_vpp_pj
   print {$block}_vpp_pj
 end
 foreach block wl dwl_bl dwl_blb eq iso oc buffers footer divider latch mux
   let power = v(vdd)*i(vmeter_vdd_$block)
   meas tran energy_block integ power from=24n to=164n
   let {$block}_vdd_pj = energy_block/7*1e12
-  let metered_pj = metered_pj + energy_block/7*1e12
-  let metered_vdd_pj = metered_vdd_pj + energy_block/7*1e12
+  let metered_pj = metered_pj + {$block}_vdd_pj
+  let metered_vdd_pj = metered_vdd_pj + {$block}_vdd_pj
   print {$block}_vdd_pj
 end
 let load_vdd_pj = vdd_pj - metered_vdd_pj
