@@ -29,7 +29,14 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM := build/cosim/sequencer_cosim.so
 
-cosim: $(COSIM)
+CLOCK := build/cosim/sequencer_clock.txt
+
+cosim: $(COSIM) $(CLOCK)
+
+# The macro benches take the sequencer's 500 MHz clock from this event list (d_source), rising on even ns.
+$(CLOCK): Makefile
+	@mkdir -p build/cosim
+	awk 'BEGIN { print "0 1s"; for (n = 1; n <= 4000; n++) printf "%de-9 %ds\n", n, (n + 1) % 2 }' > $@
 
 $(COSIM): $(RTL)
 	@mkdir -p build/cosim

@@ -8,7 +8,10 @@ vwl2 wl2_source 0 pwl(0 0 30.25n 0 30.3n {vdd} 36.25n {vdd} 36.3n 0)
 rwl2 wl2_source wl_in2 50
 vwl4 wl4_source 0 pwl(0 0 50.25n 0 50.3n {vdd} 56.25n {vdd} 56.3n 0)
 rwl4 wl4_source wl_in4 50
-rwl5 wl_in5 vss 50
+xrow0 wl_in0 wl0 vdd vpp vss row_drive
+xrow2 wl_in2 wl2 vdd vpp vss row_drive
+xrow4 wl_in4 wl4 vdd vpp vss row_drive
+rtie_wl5 wl5 vss 1
 vcsel0 csel0_source 0 pulse(0 {vdd} 14.25n 50p 50p 3.95n 20n)
 rcsel0 csel0_source csel_in0 50
 vstrobe strobe_source 0 pulse(0 {vdd} 15.25n 50p 50p 1.95n 20n)

@@ -2,7 +2,8 @@
 * Accesses start at 0 ns and repeat every 20 ns. Every control edge lands 0.25 ns after its clock edge,
 * the sequencer's clock-to-output time. The group's lines are wl0 to wl15, dwl_bl, dwl_blb, eq_line, iso,
 * oc, fg, sepb, vbl, csel0 to csel3, write_enable, wd0, strobe and data_out. The deck defines unc (1 for an
-* uncompensated latch) and drives wl_in0, wl_in2, wl_in4, wl_in5, dwl_bl_in, dwl_blb_in, csel_in0,
+* uncompensated latch), drives each row that it reads through row_drive, ties rows 0, 2, 4 and 5 that it
+* does not read, and drives dwl_bl_in, dwl_blb_in, csel_in0,
 * write_enable_in, wd_in0 and strobe_in.
 
 vvdd vdd 0 {vdd}
@@ -24,12 +25,8 @@ vsep sep_source 0 pulse(0 {vdd} 14.25n 50p 50p 3.95n 20n)
 rsep sep_source sep_in 50
 
 * LINE DRIVERS
-* The macro's driver chain for the lines that these benches use. Rows other than 0, 2, 4 and 5 are
-* held low at the group, so their shifters are left out to keep the runs short.
-xbuf_wl0 wl_buf0 wl_in0 vdd vss sg13g2_buf_1
-xbuf_wl2 wl_buf2 wl_in2 vdd vss sg13g2_buf_1
-xbuf_wl4 wl_buf4 wl_in4 vdd vss sg13g2_buf_1
-xbuf_wl5 wl_buf5 wl_in5 vdd vss sg13g2_buf_1
+* The macro's driver chain for the lines that these benches use. A row that a deck does not read is
+* held low at the group, so its shifter is left out to keep the runs short.
 xbuf_dwl_bl dwl_bl_buf dwl_bl_in vdd vss sg13g2_buf_1
 xbuf_dwl_blb dwl_blb_buf dwl_blb_in vdd vss sg13g2_buf_1
 xbuf_eq eq_buf eq_in vdd vss sg13g2_buf_1
@@ -43,10 +40,6 @@ xbuf_csel0 csel0 csel_in0 vdd vss sg13g2_buf_2
 xbuf_we write_enable write_enable_in vdd vss sg13g2_buf_2
 xbuf_strobe strobe strobe_in vdd vss sg13g2_buf_2
 xbuf_wd0 wd0 wd_in0 vdd vss sg13g2_buf_1
-xshift_wl0 wl_buf0 wl0 vdd vpp vss wl_shifter
-xshift_wl2 wl_buf2 wl2 vdd vpp vss wl_shifter
-xshift_wl4 wl_buf4 wl4 vdd vpp vss wl_shifter
-xshift_wl5 wl_buf5 wl5 vdd vpp vss wl_shifter
 xshift_dwl_bl dwl_bl_buf dwl_bl vdd vpp vss wl_shifter
 xshift_dwl_blb dwl_blb_buf dwl_blb vdd vpp vss wl_shifter
 xshift_eq eq_buf eq_line vdd vpp vss wl_shifter
@@ -72,10 +65,6 @@ rwl14 wl14 vss 1
 rwl15 wl15 vss 1
 
 * LINE WIRES
-xwire_wl0 wl0 vss cparasitic C=8f
-xwire_wl2 wl2 vss cparasitic C=8f
-xwire_wl4 wl4 vss cparasitic C=8f
-xwire_wl5 wl5 vss cparasitic C=8f
 xwire_dwl_bl dwl_bl vss cparasitic C=8f
 xwire_dwl_blb dwl_blb vss cparasitic C=8f
 xwire_eq eq_line vss cparasitic C=10f
@@ -87,10 +76,6 @@ xwire_vbl vbl vss cparasitic C=15f
 
 * LOAD OF THE OTHER THREE GROUPS
 * Gate and junction load that the twelve absent columns put on each shared line, estimated.
-xload_wl0 wl0 vss cparasitic C=12f
-xload_wl2 wl2 vss cparasitic C=12f
-xload_wl4 wl4 vss cparasitic C=12f
-xload_wl5 wl5 vss cparasitic C=12f
 xload_dwl_bl dwl_bl vss cparasitic C=12f
 xload_dwl_blb dwl_blb vss cparasitic C=12f
 xload_eq eq_line vss cparasitic C=60f
@@ -102,3 +87,12 @@ xload_strobe strobe vss cparasitic C=15f
 xload_csel0 csel0 vss cparasitic C=15f
 xload_out load_out data_out vdd vss sg13g2_inv_1
 
+* ROW DRIVER
+* Kit buffer and shifter as in the macro, with the row's own wire and the gate load of the other twelve
+* columns.
+.subckt row_drive in wl vdd vpp vss
+xbuf buffered in vdd vss sg13g2_buf_1
+xshift buffered wl vdd vpp vss wl_shifter
+xwire wl vss cparasitic C=8f
+xload wl vss cparasitic C=12f
+.ends row_drive

@@ -1,9 +1,9 @@
 * kappa_macro under its sequencer
-* The deck drives vdd, vpp, vss, clk_source, enable, write, addr5..addr0, din3..din0 and uncompensated,
-* and defines the d_cosim model sequencer_model. The clock is 500 MHz with rising edges on even ns.
+* The deck drives vdd, vpp, vss, enable, write, addr5..addr0, din3..din0 and uncompensated, drives the
+* digital clock node clk at 500 MHz with rising edges on even ns, and defines the d_cosim model
+* sequencer_model.
 
-* CLOCK AND RESET
-rclk clk_source clk 50
+* RESET
 vreset reset_source 0 pwl(0 0 3.5n 0 3.55n {vdd})
 rreset reset_source reset_n 50
 

@@ -7,9 +7,10 @@
 * ROW 0, READ WITHOUT COLUMN SELECT
 vwl0 wl0_source 0 pulse(0 {vdd} 10.25n 50p 50p 5.95n 20n)
 rwl0 wl0_source wl_in0 50
-rwl_in2 wl_in2 vss 50
-rwl_in4 wl_in4 vss 50
-rwl_in5 wl_in5 vss 50
+xrow0 wl_in0 wl0 vdd vpp vss row_drive
+rtie_wl2 wl2 vss 1
+rtie_wl4 wl4 vss 1
+rtie_wl5 wl5 vss 1
 rcsel0 csel_in0 vss 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50

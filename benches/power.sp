@@ -8,7 +8,10 @@ vvpp vpp 0 {vpp}
 vvss vss 0 0
 
 * CLOCK
-vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)
+* The clock reaches only the sequencer's digital model, so it is an event source. An analog pulse
+* would cut the time step at every edge.
+aclock [clk] sequencer_clock
+.model sequencer_clock d_source(input_file="$ROOT/build/cosim/sequencer_clock.txt")
 
 * REQUESTS
 * The row steps by one every access and the column stays 0.

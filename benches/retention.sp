@@ -11,6 +11,9 @@ vvpp vpp 0 {vpp}
 vvss vss 0 0
 
 * CLOCK
+* The gated clock is a pulse list, bridged to the sequencer's digital clock input.
+aclock [%vd(clk_source vss)] [clk] clock_bridge
+.model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 vclk clk_source 0 pwl(0 0
 + 0n 0 0.05n {vdd} 1n {vdd} 1.05n 0
 + 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0

@@ -15,7 +15,10 @@ cdecouple vdd vss 20p
 vvpp vpp 0 {vpp}
 
 * CLOCK
-vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)
+* The clock reaches only the sequencer's digital model, so it is an event source. An analog pulse
+* would cut the time step at every edge.
+aclock [clk] sequencer_clock
+.model sequencer_clock d_source(input_file="$ROOT/build/cosim/sequencer_clock.txt")
 
 * REQUESTS
 * enable is high around every other accepting edge, so each access is followed by an idle cycle.

@@ -4,15 +4,17 @@
 * set for +25 mV and -25 mV of pair difference between the word-line edge and sense, and pass 3 at
 * levels corrected along each cell's own slope. Only pass 3 is counted.
 .param unc=0
-.param c0_r4=0.62 c1_r4=0.32 c2_r4=0.62 c3_r4=0.32 c0_r5=0.32 c1_r5=0.62 c2_r5=0.32 c3_r5=0.62
+.param c0_r4=0.6 c1_r4=0.38 c2_r4=0.6 c3_r4=0.38 c0_r5=0.6 c1_r5=0.38 c2_r5=0.6 c3_r5=0.38
 
 * ROWS 4 AND 5
-rwl0 wl_in0 vss 50
-rwl2 wl_in2 vss 50
 vwl4 wl4_source 0 pwl(0 0 10.25n 0 10.3n {vdd} 16.25n {vdd} 16.3n 0)
 rwl4 wl4_source wl_in4 50
 vwl5 wl5_source 0 pwl(0 0 30.25n 0 30.3n {vdd} 36.25n {vdd} 36.3n 0)
 rwl5 wl5_source wl_in5 50
+xrow4 wl_in4 wl4 vdd vpp vss row_drive
+xrow5 wl_in5 wl5 vdd vpp vss row_drive
+rtie_wl0 wl0 vss 1
+rtie_wl2 wl2 vss 1
 rcsel0 csel_in0 vss 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50
@@ -53,18 +55,19 @@ while slot lt 8
   let slot = slot + 1
 end
 let level = vector(8)
-let level[0] = 0.62
-let level[1] = 0.32
-let level[2] = 0.62
-let level[3] = 0.32
-let level[4] = 0.32
-let level[5] = 0.62
-let level[6] = 0.32
-let level[7] = 0.62
+let level[0] = 0.6
+let level[1] = 0.38
+let level[2] = 0.6
+let level[3] = 0.38
+let level[4] = 0.6
+let level[5] = 0.38
+let level[6] = 0.6
+let level[7] = 0.38
 
 * PASS 1
-* Known levels, high and low on neighbouring columns, and the opposite on the odd row. Each pair of
-* neighbouring cells gives the slope for both of them.
+* Known levels near the settings, high and low on neighbouring columns. The odd row's cell lies on blb
+* and takes the opposite polarity, so it takes the same level as the even row's cell of its column.
+* Each pair of neighbouring cells gives the slope for both of them.
 tran 20p 32.4n
 source $ROOT/benches/pair_signal.ngs
 meas tran vbl_level find v(vbl) at=10.2n

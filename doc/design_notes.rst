@@ -274,3 +274,30 @@ At ff with slow passives and vdd 1.32 V (a crossing run), the known level of 0.6
 the two readings was mostly noise. The counted signal came out at 23.53 mV and the printed coupling
 at 63.7 mV. Where the two settings lie within 50 mV of each other the bench now uses the slope of
 the neighbouring cells, and the same corner gave 24.97 to 25.09 mV with a coupling of 6.4 mV.
+
+Odd-row known levels on the far side of their settings
+------------------------------------------------------
+
+Pass 1 of the sensitivity bench gave the odd row the opposite levels of the even row (0.32 V where
+the even row had 0.62 V). The odd row's cell lies on blb and already takes the opposite polarity,
+so its known level landed on the far side of its setting, up to 0.21 V away. The slope of the
+neighbouring cells is a few percent off each cell's own slope, and over that distance pass 2
+missed by up to 9.7 mV (21.7 to 34.7 mV in ten samples at each corner, extracted strip). Pass 3
+still brought every counted signal to 24.78 to 25.12 mV, so no row was wrong.
+
+Both rows now take 0.6 V and 0.38 V by column, near the settings of every corner. Pass 2 then lies
+within 23.9 to 27.7 mV and the counted signals within 24.78 to 25.21 mV in the same runs.
+
+CI over its time limit with the drawn strip
+-------------------------------------------
+
+With the extracted strip in every bench, CI took 496 CPU-minutes and 65 minutes on 8 cores. The
+macro benches spent about 33 s of one thread on an access. The clock was an analog pulse into the
+sequencer's input bridge, and each of its four corners a cycle was a breakpoint that cut the time
+step, although no analog node sees the clock. In the power bench at tt on one thread, 7474 time
+points and 278.6 s went to 6685 and 220.9 s with the clock as a d_source event list, and read
+power stayed at 271.6 uW.
+
+The macro benches now take the clock from ``build/cosim/sequencer_clock.txt``, which make writes.
+The retention bench keeps its gated pulse list and bridges it to the digital node. The strip
+benches also left out the shifters of the rows that they do not read.

@@ -8,17 +8,18 @@
 + write_enable wd3 wd2 wd1 wd0 strobe ready vdd vss
 
 * INPUT BRIDGES
-* adc_bridge defaults to a 1 ns delay, which would add to every clock edge.
+* adc_bridge defaults to a 1 ns delay, which would add to every input edge. clk is a digital node,
+* so that the clock's edges do not cut the analog time step.
 .model sequencer_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-Ainputs [%vd(clk vss) %vd(reset_n vss) %vd(enable vss) %vd(write vss)
+Ainputs [%vd(reset_n vss) %vd(enable vss) %vd(write vss)
 + %vd(addr5 vss) %vd(addr4 vss) %vd(addr3 vss) %vd(addr2 vss) %vd(addr1 vss) %vd(addr0 vss)
 + %vd(din3 vss) %vd(din2 vss) %vd(din1 vss) %vd(din0 vss) %vd(uncompensated vss)]
-+ [d_clk d_reset_n d_enable d_write d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0
++ [d_reset_n d_enable d_write d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0
 + d_din3 d_din2 d_din1 d_din0 d_uncompensated] sequencer_adc
 
 * LOGIC
 * Output order follows the generated model: array_out[17:0], then control_out[16:0].
-Acore [d_clk d_reset_n d_enable d_write d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0
+Acore [clk d_reset_n d_enable d_write d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0
 + d_din3 d_din2 d_din1 d_din0 d_uncompensated]
 + [d_wl15 d_wl14 d_wl13 d_wl12 d_wl11 d_wl10 d_wl9 d_wl8 d_wl7 d_wl6 d_wl5 d_wl4
 + d_wl3 d_wl2 d_wl1 d_wl0 d_dwl_bl d_dwl_blb
