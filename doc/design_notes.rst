@@ -228,8 +228,11 @@ for 1u/1u and 3.9 mV for 2u/1u in the kit's mismatch model), so compensation hol
 in the 4 ns window. The restore pair stores nothing before the word line but adds its share after
 sep, where the split at the threshold is still only a few millivolts. Its group fell from 2.16 to
 0.69 mV with the larger pair. The groups of the second table add up to 1.60 mV (root sum of
-squares), against 2.03 mV for the whole in the 40-sample offset bench of the CI run, which gave
-4.58 mV uncompensated, a ratio of 2.25 against the stretch 2.5.
+squares), against 2.03 mV for the whole in the 40-sample offset bench of the CI run at commit
+6fb3477, which gave 4.58 mV uncompensated, a ratio of 2.25 against the stretch 2.5. The CI run at
+commit 0a8e5bb, whose offset bench leaves out three unread row shifters and so draws different
+mismatch, gave 1.79 mV and 3.73 mV, a ratio of 2.09. The two runs differ by one to two times the
+sampling error of a sigma from 40 samples (11 %).
 
 What stands between the circuit and the stretch ratio is the drivers' stored share. Compensation
 settles only over its last 2 ns, because the footer line reaches its bias level near 6 ns and the
@@ -282,11 +285,13 @@ Pass 1 of the sensitivity bench gave the odd row the opposite levels of the even
 the even row had 0.62 V). The odd row's cell lies on blb and already takes the opposite polarity,
 so its known level landed on the far side of its setting, up to 0.21 V away. The slope of the
 neighbouring cells is a few percent off each cell's own slope, and over that distance pass 2
-missed by up to 9.7 mV (21.7 to 34.7 mV in ten samples at each corner, extracted strip). Pass 3
-still brought every counted signal to 24.78 to 25.12 mV, so no row was wrong.
+missed by up to 9.7 mV (21.7 to 34.7 mV in ``signoff sim`` of the sensitivity bench, ten samples at
+each corner, extracted strip). Pass 3 still brought every counted signal to 24.78 to 25.12 mV, so
+no row was wrong.
 
 Both rows now take 0.6 V and 0.38 V by column, near the settings of every corner. Pass 2 then lies
-within 23.9 to 27.7 mV and the counted signals within 24.78 to 25.21 mV in the same runs.
+within 23.9 to 27.7 mV and the counted signals within 24.78 to 25.21 mV in the same kind of run.
+The CI run at commit 0a8e5bb gave 24.80 to 25.36 mV over its 200 runs.
 
 CI over its time limit with the drawn strip
 -------------------------------------------
@@ -300,4 +305,6 @@ power stayed at 271.6 uW.
 
 The macro benches now take the clock from ``build/cosim/sequencer_clock.txt``, which make writes.
 The retention bench keeps its gated pulse list and bridges it to the digital node. The strip
-benches also left out the shifters of the rows that they do not read.
+benches also left out the shifters of the rows that they do not read. The next CI run (commit
+0a8e5bb) took 333 CPU-minutes and 44 minutes, with the same accesses, and every figure of the macro
+benches that we compared (read power, retention, read errors) stayed where it was.

@@ -188,7 +188,11 @@ group at a time. The cases and what was done for each:
      - The offset search became a bracketed secant (8.7 transients a sample against 18). The
        sensitivity bench reads its counted cells in every pass and ends its calibration passes at
        the sense edge. The drawn strip then made every access dearer, and CI took 496 CPU-minutes,
-       65 minutes on 8 cores. Still open: the sensitivity bench (158 CPU-minutes) is the next cut.
+       65 minutes on 8 cores. The macro benches now take the sequencer's clock as a digital event
+       list, whose edges do not cut the time step, and the strip benches leave out the shifters of
+       rows that they do not read. CI then took 333 CPU-minutes, 44 minutes on 8 cores, with the
+       same accesses. The sensitivity bench (114 CPU-minutes) keeps its three passes, because pass 2
+       alone misses 25 mV by up to 2.7 mV.
      - CI stage times; README CPU table
    * - L7
      - minor

@@ -83,17 +83,17 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone (`signoff run` on
-signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by layout/sense_strip.py and
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 0a8e5bb (`signoff
+run` on signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by layout/sense_strip.py and
 simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
 whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
 The worst value over the corners and samples of each row is given.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.78 to 25.17 mV | every corner | extracted strip | sensitivity |
-| offset_sigma | at most 5 mV | 2.03 mV sigma | tt, 40 samples | schematic latch | offset |
-| offset_uncompensated (stretch) | ratio at least 2.5 | 4.58 mV sigma, ratio 2.25 (not met) | tt, 40 samples | schematic latch | offset |
+| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.80 to 25.36 mV | every corner | extracted strip | sensitivity |
+| offset_sigma | at most 5 mV | 1.79 mV sigma | tt, 40 samples | schematic latch | offset |
+| offset_uncompensated (stretch) | ratio at least 2.5 | 3.73 mV sigma, ratio 2.09 (not met) | tt, 40 samples | schematic latch | offset |
 | access_time | at most 5 ns | 4.57 ns | sf_cold | extracted strip | access |
 | checkerboard_typical | 0 bits | 0 bits, 8 runs | tt | macro, extracted strip | checkerboard |
 | corner_rows | 0 bits | 0 bits, 10 runs | every corner | macro, extracted strip | rows |
@@ -108,8 +108,8 @@ The project's own rows:
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| sensitivity_signal_low, _high | 24 to 26 mV | 24.78 to 25.17 mV | fs_hot | sensitivity |
-| ripple_at_pins | at least 60 mV | 271.4 mV | fs_hot | ripple |
+| sensitivity_signal_low, _high | 24 to 26 mV | 24.80 to 25.36 mV | fs_hot, ff_hot | sensitivity |
+| ripple_at_pins | at least 60 mV | 270.2 mV | fs_hot | ripple |
 | held_one_signal | at least 100 mV | 130.1 mV | fs_hot | retention |
 | held_zero_signal | at least 60 mV | 93.7 mV | fs_hot | retention |
 | startup_lines_low | at most 0.3 V | 0.026 V | sf_cold | startup |
@@ -120,12 +120,12 @@ The project's own rows:
 The held signals are the change in pair difference on the stored cell's own column, from just
 before the word line rises to just before sense, in the read after the 5 us hold. The same run
 printed, without a row on them:
-- residual word-line coupling of each counted cell, 1.5 to 9.4 mV (fs_hot the worst), against 5 mV
+- residual word-line coupling of each counted cell, 1.8 to 9.9 mV (fs_hot the worst), against 5 mV
   in the budget;
-- bitlines 45 to 157 mV below vbl after compensation (ss_cold to ff_hot), against a planned 100 to
+- bitlines 45 to 155 mV below vbl after compensation (ss_cold to ff_hot), against a planned 100 to
   150 mV;
-- vbl at the last access of the rows bench within 16 mV of vdd/2 at every corner;
-- the pair split by half of vdd 3.0 to 3.9 ns after the sense edge at 25 mV.
+- vbl at the last access of the rows bench within 13 mV of vdd/2 at every corner;
+- the pair split by half of vdd 3.1 to 3.8 ns after the sense edge at 25 mV.
 
 Both planted faults were caught: kick_cap_on_b (the shifter's kick capacitor on the wrong node)
 fails startup_lines_low, and header_source_open (a header source strap short of the vdd rail) fails
@@ -190,23 +190,30 @@ make picture            # doc/sense_strip.png from that GDS
 ## CPU time
 
 Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run
-above, taken from each run folder's times. One macro access costs about 33 s of one thread at tt.
+above, taken from each run folder's times. One macro access costs about 21 s of one thread at tt.
 
 | Bench | Runs | Accesses a run | CPU each | CPU in all |
 |---|---|---|---|---|
-| checkerboard, tt | 8 | 32 | 17 min | 137 min |
-| rows, 5 corners, 2 patterns | 10 | 16 | 9 min | 88 min |
-| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 10 to 11 min | 51 min |
-| retention, 5 corners | 5 | 2 and a 5 us hold | 2.4 min | 12 min |
-| power, tt | 1 | 8 | 4.6 min | 4.6 min |
-| access, one group, 5 corners | 5 | 3 | 17 s | 1.4 min |
-| startup, 5 corners | 5 | none | 22 s | 1.8 min |
-| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two) | 47 s | 158 min |
-| offset, secant search in both modes, 40 samples | 40 | 6 to 10 transients of 15 ns | 54 s | 36 min |
+| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two) | 30 to 44 s | 114 min |
+| checkerboard, tt | 8 | 32 | 11 min | 90 min |
+| rows, 5 corners, 2 patterns | 10 | 16 | 5.1 to 6.2 min | 56 min |
+| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 6.2 to 7.3 min | 34 min |
+| offset, secant search in both modes, 40 samples | 40 | 7 to 10 transients of 15 ns | 27 to 42 s | 23 min |
+| retention, 5 corners | 5 | 2 and a 5 us hold | 1.5 to 1.8 min | 8.3 min |
+| power, tt | 1 | 8 | 2.7 min | 2.7 min |
+| startup, 5 corners | 5 | none | 13 s | 1.1 min |
+| access, one group, 5 corners | 5 | 3 | 12 s | 1.0 min |
 
-The whole `signoff run` took 496 CPU-minutes and 65 minutes on 8 cores (3893 s), of which the strip
-configuration took under 2 minutes. That is over the 60 minutes that CI must keep to, and over the
-30 minutes that it aims at. Build and unit tests take 23 s.
+The whole `signoff run` took 333 CPU-minutes and 44 minutes on 8 cores (2617 s), of which the strip
+configuration took under a minute. Build and unit tests take 16 s. That is within the 60 minutes
+that CI must keep to, and over the 30 minutes that it aims at. On 2 cores the same work would take
+about 2.8 hours, over CI's 120-minute limit.
+
+The macro benches take the sequencer's clock as a digital event list, because an analog clock cut
+the time step at every edge (design notes, CI over its time limit with the drawn strip). Against
+the previous CI run (496 CPU-minutes, 65 minutes) that, and leaving the shifters of unread rows out
+of the strip benches, are the whole change. Both runs simulated the same accesses, apart from the offset search, whose
+transient count follows the mismatch draw.
 
 ## Layout of the repository
 
