@@ -15,10 +15,7 @@ cdecouple vdd vss 20p
 vvpp vpp 0 {vpp}
 
 * CLOCK
-* The clock reaches only the sequencer's digital model, so it is an event source. An analog pulse
-* would cut the time step at every edge.
-aclock [clk] sequencer_clock
-.model sequencer_clock d_source(input_file="$ROOT/build/cosim/sequencer_clock.txt")
+.include benches/sequencer_clock.spice
 
 * REQUESTS
 * enable is high around every other accepting edge, so each access is followed by an idle cycle.

@@ -7,10 +7,7 @@ vvpp vpp 0 {vpp}
 vvss vss 0 0
 
 * CLOCK
-* The clock reaches only the sequencer's digital model, so it is an event source. An analog pulse
-* would cut the time step at every edge.
-aclock [clk] sequencer_clock
-.model sequencer_clock d_source(input_file="$ROOT/build/cosim/sequencer_clock.txt")
+.include benches/sequencer_clock.spice
 
 * REQUESTS
 * Each input changes 1 ns after the edge that accepts an access, to the next access's value.

@@ -4,7 +4,8 @@
 * set for +25 mV and -25 mV of pair difference between the word-line edge and sense, and pass 3 at
 * levels corrected along each cell's own slope. Only pass 3 is counted.
 .param unc=0
-.param c0_r4=0.6 c1_r4=0.38 c2_r4=0.6 c3_r4=0.38 c0_r5=0.6 c1_r5=0.38 c2_r5=0.6 c3_r5=0.38
+* cell levels of rows 4 and 5, set by the control block before each pass
+.param c0_r4=0 c1_r4=0 c2_r4=0 c3_r4=0 c0_r5=0 c1_r5=0 c2_r5=0 c3_r5=0
 
 * ROWS 4 AND 5
 vwl4 wl4_source 0 pwl(0 0 10.25n 0 10.3n {vdd} 16.25n {vdd} 16.3n 0)
@@ -68,6 +69,8 @@ let level[7] = 0.38
 * Known levels near the settings, high and low on neighbouring columns. The odd row's cell lies on blb
 * and takes the opposite polarity, so it takes the same level as the even row's cell of its column.
 * Each pair of neighbouring cells gives the slope for both of them.
+source $ROOT/benches/cell_levels.ngs
+reset
 tran 20p 32.4n
 source $ROOT/benches/pair_signal.ngs
 meas tran vbl_level find v(vbl) at=10.2n
