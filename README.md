@@ -151,7 +151,7 @@ vpp pin, and kappa_macro ties them). Energy of one read at tt, 50 MHz, from the 
 
 | Block | vpp (pJ) | vdd (pJ) |
 |---|---|---|
-| eq line and its shifter | 0.604 | 0.031 |
+| eq line and its shifter | 0.605 | 0.031 |
 | iso line and its shifter | 0.342 | 0.031 |
 | oc line and its shifter | 0.348 | 0.031 |
 | word line and its shifter | 0.237 | 0.031 |
@@ -159,10 +159,10 @@ vpp pin, and kappa_macro ties them). Energy of one read at tt, 50 MHz, from the 
 | dwl_blb and its shifter | 0.226 | 0.031 |
 | latches and restore (16) | | 1.454 |
 | footer driver | | 0.868 |
-| divider with its charge return | | 0.339 |
-| kit buffers of the vdd lines | | 0.306 |
+| divider with its charge return | | 0.338 |
+| kit buffers of the vdd lines | | 0.305 |
 | column muxes and output latches | | 0.298 |
-| total | 1.974 | 3.457 |
+| total | 1.976 | 3.456 |
 
 That is 271.6 uW against the 150 uW of the specification. The row stays pending with its attempts
 in doc/design_notes.rst.
