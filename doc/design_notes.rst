@@ -303,6 +303,10 @@ step, although no analog node sees the clock. In the power bench at tt on one th
 points and 278.6 s went to 6685 and 220.9 s with the clock as a d_source event list, and read
 power stayed at 271.6 uW.
 
+The first event list put its first edge at 26 ps. d_source schedules every entry 0.1 ns early, so
+that entry never fired, the clock stayed unknown and the sequencer never left reset (read power
+came out at 5.6 uW). The list now starts high at 0 ns and changes on every whole ns after it.
+
 The macro benches now take the clock from ``build/cosim/sequencer_clock.txt``, which make writes.
 The retention bench keeps its gated pulse list and bridges it to the digital node. The strip
 benches also left out the shifters of the rows that they do not read. The next CI run (commit
