@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlists cosim layout picture test checkerboard crossings offset-table clean
+.PHONY: all netlists cosim layout picture test logic reset checkerboard crossings offset-table clean
 
 all: netlists cosim layout
 
@@ -69,6 +69,11 @@ doc/sense_strip.png: $(STRIP_GDS) layout/picture.py
 test: all
 	$(PYTHON) -m pip install -q -r tests/requirements.txt
 	$(PYTHON) -m pytest -q tests
+
+# SEQUENCER BENCHES
+# Icarus runs of the RTL with the behavioural array, printing the figures that signoff judges
+logic reset:
+	bash tb/run.sh $@
 
 # MAIN JOB
 checkerboard: all

@@ -50,7 +50,7 @@ Findings on the plan
      - Several outputs changed on both clock edges, each needing a gate joining two registers.
      - Every output is one register on one edge; falling-edge registers only re-time values
        computed on the rising edge.
-     - tests/test_sequencer.py; flow rows (not built)
+     - sequencer_bench; flow rows (not built)
    * - R6
      - serious
      - Setting the cell to reference plus 25 mV over the transfer ratio leaves out the coupling, so
@@ -110,7 +110,7 @@ Second reading
      - If only data_in is registered, an address or mode change after the accepting edge moves
        the access.
      - address, write, data_in and uncompensated are all registered on the accepting edge.
-     - tests/test_sequencer.py changes every input right after that edge
+     - sequencer_bench, whose testbench changes every input right after that edge
    * - S3
      - serious
      - Unbounded skew between sequencer outputs can start sense before the signal develops, or

@@ -180,6 +180,8 @@ On a fresh machine with the IHP SG13G2 kit under $PDK_ROOT, from the root of a c
 ```
 make checkerboard       # build, then the whole-macro checkerboard at tt (8 runs)
 make test               # build, then the unit tests
+make logic              # the sequencer's self-checking testbench in Icarus
+make reset              # the sequencer's reset test in Icarus
 make layout             # the sense strip's GDS in build/layout
 make picture            # doc/sense_strip.png from that GDS
 ```
@@ -224,7 +226,8 @@ transient count follows the mismatch draw.
 | rtl/ | sequencer and its cosim wrapper |
 | layout/ | the KLayout script of the sense strip, its picture script and the project's own rule measurement |
 | benches/ | one ngspice deck a bench, with two shared fixtures and the read-back script |
-| tests/ | pytest tests, with cases/ for inputs written here and faults/ for planted faults |
+| tb/ | the sequencer's testbench and reset test, with the behavioural array, the timing table checker and their run script |
+| tests/ | pytest tests, with faults/ for planted faults |
 | signoff/ | kappa.toml, the locked kappa.limits.toml, strip.toml for the drawn strip, and pending |
 | doc/ | design_review.rst, design_notes.rst, crossings.rst and the layout picture |
 | crossings/ | the configuration of the crossing runs, outside CI |
