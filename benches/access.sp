@@ -26,6 +26,7 @@ rdwl_bl dwl_bl_source dwl_bl_in 50
 vdwl_blb dwl_blb_source 0 pulse({vdd} 0 8.25n 50p 50p 1.95n 20n)
 rdwl_blb dwl_blb_source dwl_blb_in 50
 
+.include benches/group_phases.spice
 .include benches/group_drive.spice
 
 * GROUP

@@ -1,28 +1,13 @@
-* the macro's line drivers for one column group, timed as the sequencer times it
-* Accesses start at 0 ns and repeat every 20 ns. Every control edge lands 0.25 ns after its clock edge,
-* the sequencer's clock-to-output time. The group's lines are wl0 to wl15, dwl_bl, dwl_blb, eq_line, iso,
-* oc, fg, sepb, vbl, csel0 to csel3, write_enable, wd0, strobe and data_out. The deck defines unc (1 for an
-* uncompensated latch), drives each row that it reads through row_drive, ties rows 0, 2, 4 and 5 that it
-* does not read, and drives dwl_bl_in, dwl_blb_in, csel_in0,
-* write_enable_in, wd_in0 and strobe_in.
+* the macro's line drivers for one column group
+* The group's lines are wl0 to wl15, dwl_bl, dwl_blb, eq_line, iso, oc, fg, sepb, vbl, csel0 to csel3,
+* write_enable, wd0, strobe and data_out. The deck drives eq_in, iso_in, oc_in, bias_in, sense_in and
+* sep_in (benches/group_phases.spice), drives each row that it reads through row_drive, ties rows 0, 2,
+* 4 and 5 that it does not read, and drives dwl_bl_in, dwl_blb_in, csel_in0, write_enable_in, wd_in0
+* and strobe_in.
 
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}
 vvss vss 0 0
-
-* ACCESS PHASES
-veq eq_source 0 pulse({vdd} 0 3.25n 50p 50p 15.95n 20n)
-req eq_source eq_in 50
-viso iso_source 0 pulse({vdd} {vdd*unc} 3.25n 50p 50p 5.95n 20n)
-riso iso_source iso_in 50
-voc oc_source 0 pulse(0 {vdd*(1-unc)} 4.25n 50p 50p 3.95n 20n)
-roc oc_source oc_in 50
-vbias bias_source 0 pulse(0 {vdd*(1-unc)} 4.25n 50p 50p 3.95n 20n)
-rbias bias_source bias_in 50
-vsense sense_source 0 pulse(0 {vdd} 12.25n 50p 50p 5.95n 20n)
-rsense sense_source sense_in 50
-vsep sep_source 0 pulse(0 {vdd} 14.25n 50p 50p 3.95n 20n)
-rsep sep_source sep_in 50
 
 * LINE DRIVERS
 * The macro's driver chain for the lines that these benches use. A row that a deck does not read is

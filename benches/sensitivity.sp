@@ -31,6 +31,7 @@ vdwl_blb dwl_blb_source 0 pwl(0 {vdd} 8.25n {vdd} 8.3n 0 10.25n 0 10.3n {vdd}
 + 28.25n {vdd} 28.3n 0 36.25n 0 36.3n {vdd})
 rdwl_blb dwl_blb_source dwl_blb_in 50
 
+.include benches/group_phases.spice
 .include benches/group_drive.spice
 
 * GROUP

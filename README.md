@@ -102,7 +102,9 @@ The worst value over the corners and samples of each row is given.
 | retention_zero | at most 0.2 V | 0.039 V | fs_hot | macro, extracted strip | retention |
 | read_power | at most 150 uW | 271.6 uW (missed, pending) | tt | macro, extracted strip | power |
 | model_signal, model_margin | 10 %, 40 mV | not built | | model | |
-| sequencer rows | | not built | | RTL and flow | |
+| sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 23352 checks | | RTL in Icarus | logic |
+| sequencer_reset | 0 unknown outputs | 0 in 144 resets | | RTL in Icarus | reset |
+| sequencer_setup, _hold, _route | 0 ns, 0 ns, 0 | not built | | flow | |
 
 The project's own rows:
 
@@ -205,6 +207,7 @@ above, taken from each run folder's times. One macro access costs about 21 s of 
 | power, tt | 1 | 8 | 2.7 min | 2.7 min |
 | startup, 5 corners | 5 | none | 13 s | 1.1 min |
 | access, one group, 5 corners | 5 | 3 | 12 s | 1.0 min |
+| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 3 s | 0.1 min |
 
 The whole `signoff run` took 333 CPU-minutes and 44 minutes on 8 cores (2617 s), of which the strip
 configuration took under a minute. Build and unit tests take 16 s. That is within the 60 minutes
@@ -225,7 +228,7 @@ transient count follows the mismatch draw.
 | spice/ | sense_strip, kappa_group, line_drivers, kappa_macro and the sequencer's d_cosim hookup |
 | rtl/ | sequencer and its cosim wrapper |
 | layout/ | the KLayout script of the sense strip, its picture script and the project's own rule measurement |
-| benches/ | one ngspice deck a bench, with two shared fixtures and the read-back script |
+| benches/ | one ngspice deck a bench, with its shared fixtures and the read-back script |
 | tb/ | the sequencer's testbench and reset test, with the behavioural array, the timing table checker and their run script |
 | tests/ | pytest tests, with faults/ for planted faults |
 | signoff/ | kappa.toml, the locked kappa.limits.toml, strip.toml for the drawn strip, and pending |
