@@ -83,7 +83,7 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 0a8e5bb (`signoff
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit cde9bc3 (`signoff
 run` on signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by layout/sense_strip.py and
 simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
 whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
@@ -209,10 +209,12 @@ above, taken from each run folder's times. One macro access costs about 21 s of 
 | access, one group, 5 corners | 5 | 3 | 12 s | 1.0 min |
 | logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 3 s | 0.1 min |
 
-The whole `signoff run` took 333 CPU-minutes and 44 minutes on 8 cores (2617 s), of which the strip
-configuration took under a minute. Build and unit tests take 16 s. That is within the 60 minutes
-that CI must keep to, and over the 30 minutes that it aims at. On 2 cores the same work would take
-about 2.8 hours, over CI's 120-minute limit.
+The whole `signoff run` took 357.5 CPU-minutes and 51 minutes on 8 cores (3069 s) in the run at
+cde9bc3, of which the strip configuration took under a minute. Build and unit tests take 21 s. The run
+at 0a8e5bb took 333 CPU-minutes and 44 minutes for the same accesses. Some of the difference is
+model runs that shared the machine during the later run. Both are within the 60 minutes that CI must
+keep to, and over the 30 minutes that it aims at. On 2 cores the same work would take about 3 hours,
+over CI's 120-minute limit.
 
 The macro benches take the sequencer's clock as a digital event list, because an analog clock cut
 the time step at every edge (design notes, CI over its time limit with the drawn strip). Against
