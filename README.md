@@ -193,8 +193,8 @@ make picture            # doc/sense_strip.png from that GDS
 
 ## CPU time
 
-Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run
-above, taken from each run folder's times. One macro access costs about 21 s of one thread at tt.
+Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run at
+0a8e5bb (the logic and reset row in the run at cde9bc3), taken from each run folder's times. One macro access costs about 21 s of one thread at tt.
 
 | Bench | Runs | Accesses a run | CPU each | CPU in all |
 |---|---|---|---|---|
