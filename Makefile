@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlists cosim layout picture test logic reset checkerboard crossings offset-table clean
+.PHONY: all netlists cosim layout picture test logic reset flow checkerboard crossings offset-table clean
 
 all: netlists cosim layout
 
@@ -74,6 +74,10 @@ test: all
 # Icarus runs of the RTL with the behavioural array, printing the figures that signoff judges
 logic reset:
 	bash tb/run.sh $@
+
+# The sequencer through the kit's stock OpenROAD flow, timed at the slow and fast libraries
+flow:
+	bash flow/run.sh
 
 # MAIN JOB
 checkerboard: all

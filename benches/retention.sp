@@ -1,6 +1,6 @@
 * retention: a one and a zero restored by a read, held 5 us with the word line low, then read again
 * Row 0 starts with a weak one in column 0 and a weak zero in column 1 of group 0. The read at 404 ns
-* restores them, the word line falls at 420.25 ns, and the levels are taken 5 us later, before the
+* restores them, the word line falls at 420.85 ns, and the levels are taken 5 us later, before the
 * second read. The clock runs only through reset and the two reads, with the sequencer idle and
 * equalize on in between. The first read waits 400 ns after power-up, so that vbl has settled from
 * the operating point, in which the sequencer outputs are still low.
@@ -79,8 +79,8 @@ save v(xmacro.xgroup0.bl0) v(xmacro.xgroup0.blb0) v(xmacro.xgroup0.bl1) v(xmacro
 tran 50p 5446n 0 2n
 meas tran one_restored find v(xmacro.xgroup0.xcolumn0.s0) at=420n
 meas tran zero_restored find v(xmacro.xgroup0.xcolumn1.s0) at=420n
-meas tran one_v find v(xmacro.xgroup0.xcolumn0.s0) at=5420.25n
-meas tran zero_v find v(xmacro.xgroup0.xcolumn1.s0) at=5420.25n
+meas tran one_v find v(xmacro.xgroup0.xcolumn0.s0) at=5420.85n
+meas tran zero_v find v(xmacro.xgroup0.xcolumn1.s0) at=5420.85n
 meas tran first_read find v(data_out0) at=422n
 meas tran second_read find v(data_out0) at=5442n
 meas tran bl_compensated find v(xmacro.xgroup0.bl0) at=413.8n
@@ -91,7 +91,7 @@ let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
 print one_v zero_v one_restored zero_restored read_errors bl_minus_vbl_mv
 
 * SIGNALS OF THE SECOND READ
-* The second read starts 5020 ns after the first, so its word line rises after 5434.25 ns and its
+* The second read starts 5020 ns after the first, so its word line rises after 5434.85 ns and its
 * footer line after 5436.25 ns. The signal is the change in pair difference between the two, and
 * a zero's negative change is printed with its sign reversed.
 let one_pair = v(xmacro.xgroup0.bl0) - v(xmacro.xgroup0.blb0)

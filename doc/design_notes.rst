@@ -312,3 +312,16 @@ The retention bench keeps its gated pulse list and bridges it to the digital nod
 benches also left out the shifters of the rows that they do not read. The next CI run (commit
 0a8e5bb) took 333 CPU-minutes and 44 minutes, with the same accesses, and every figure of the macro
 benches that we compared (read power, retention, read errors) stayed where it was.
+
+Sequencer outputs past the late end of their window
+---------------------------------------------------
+
+The first routed sequencer missed the 0.8 ns late bound on iso by 30 ps at the slow library with
+the 5 % derate. Its path was 0.38 ns of clock tree, 0.29 ns from the flip-flop's clock to Q, an
+inverter and an output buffer of 0.11 ns that the flow's port buffering had placed. We kept the
+input buffers and turned off the output buffers (``BUFFER_PORTS_ARGS = -inputs``), since each output
+drives a single kit buffer in the macro. The worst setup slack is now 0.087 ns on iso, and the
+outputs switch 0.24 to 0.71 ns after their edges.
+
+The first constraint file also took its output load from ``load_of``, which the flow's synthesis
+step cannot read. The load is now a number, one sg13g2_buf_1 input and its wire (5 fF).

@@ -115,9 +115,11 @@ Second reading
      - serious
      - Unbounded skew between sequencer outputs can start sense before the signal develops, or
        overlap iso and oc.
-     - Not built yet. The flow must bound each output's delay from its clock edge, and the corner
-       benches must apply the worst allowed skew.
-     - signoff/pending
+     - The flow's constraints hold every output between 0.2 and 0.8 ns after its launching edge
+       at the slow and fast libraries. The macro benches delay the word lines, eq, oc, the footer
+       bias, csel, write_enable and the write data 0.6 ns more than the other lines, which
+       shortens charge sharing, the oc-to-iso gap and the csel-to-strobe gap by the whole window.
+     - sequencer_setup, sequencer_hold (the window), and every macro row under the skew
    * - S4
      - serious
      - One signal polarity per latch lets a latch that misreads the other polarity pass.

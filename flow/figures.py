@@ -1,0 +1,65 @@
+"""Slack, output windows and route violations of the routed sequencer, from the flow's logs."""
+import re
+import sys
+
+OUTPUT_EARLY = 0.2
+OUTPUT_LATE = 0.8
+
+
+def fail(message):
+    sys.exit(f"flow/figures.py: {message}")
+
+
+def read_timing(path):
+    """Worst slack and each output's slack, by corner and delay type."""
+    worst = {}
+    outputs = {}
+    section = None
+    for line in open(path):
+        if line.startswith("== "):
+            section = tuple(line.split()[1:3])
+            continue
+        if section is None:
+            continue
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "clk":
+            worst[section] = float(fields[1])
+        elif len(fields) >= 4 and fields[1] == "(output)":
+            outputs.setdefault(section, {})[fields[0]] = float(fields[4])
+    for corner in ("slow", "fast"):
+        for delay in ("max", "min"):
+            if (corner, delay) not in worst or not outputs.get((corner, delay)):
+                fail(f"no {corner} {delay} slack in {path}")
+    return worst, outputs
+
+
+def read_violations(path):
+    """Detailed-route DRC count after the last pass and antenna nets after repair."""
+    text = open(path).read()
+    drc = re.findall(r"Number of violations = (\d+)", text)
+    antenna = re.findall(r"Found (\d+) net violations", text)
+    if not drc or not antenna:
+        fail(f"no violation count in {path}")
+    return int(drc[-1]) + int(antenna[-1])
+
+
+def main(timing_log, route_log):
+    worst, outputs = read_timing(timing_log)
+    setup = min(worst[corner, "max"] for corner in ("slow", "fast"))
+    hold = min(worst[corner, "min"] for corner in ("slow", "fast"))
+
+    # Output max paths end OUTPUT_LATE after the edge and min paths OUTPUT_EARLY before it.
+    late = max(OUTPUT_LATE - slack for corner in ("slow", "fast") for slack in outputs[corner, "max"].values())
+    early = min(OUTPUT_EARLY + slack for corner in ("slow", "fast") for slack in outputs[corner, "min"].values())
+
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"route_violations = {read_violations(route_log)}")
+    print(f"output_earliest_ns = {early:.4f}")
+    print(f"output_latest_ns = {late:.4f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        fail("usage: figures.py TIMING_LOG ROUTE_LOG")
+    main(*sys.argv[1:])
