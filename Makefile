@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlists cosim layout picture test logic reset flow checkerboard crossings offset-table clean
+.PHONY: all netlists cosim layout picture test logic reset flow model-sweep plots checkerboard crossings offset-table clean
 
 all: netlists cosim layout
 
@@ -93,6 +93,20 @@ crossings: all
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/kappa.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	    -j 4 --out build/crossings/signoff | tee build/crossings/crossings.log
+
+# MODEL SWEEP
+# Failure probability and bitline signal over supply and temperature at tt, outside CI.
+model-sweep: all
+	$(PYTHON) -m pip install -q -r tests/requirements.txt
+	$(PYTHON) model/sweep.py
+
+# DATASHEET PLOTS
+# From a signoff run folder, by default the one that .ci/run leaves.
+RUN ?= build/signoff/kappa
+
+plots:
+	$(PYTHON) -m pip install -q -r tests/requirements.txt
+	$(PYTHON) doc/plots.py $(RUN)
 
 # OFFSET CONTRIBUTORS
 # Mismatch on one device group at a time, outside sign-off; the copies and runs stay under build/.

@@ -325,3 +325,36 @@ outputs switch 0.24 to 0.71 ns after their edges.
 
 The first constraint file also took its output load from ``load_of``, which the flow's synthesis
 step cannot read. The load is now a number, one sg13g2_buf_1 input and its wire (5 fF).
+
+Model residual from a decaying injected difference
+--------------------------------------------------
+
+The model's first compensated offset came from charge injected on one bitline of a latch before oc
+rose, with the residual taken as the part of that difference left when oc fell. It gave 60 to 93 %
+left, so the model put the compensated offset (3.8 to 5.1 mV) above the uncompensated one, against
+1.79 and 3.73 mV from the offset bench at tt. Near the end of compensation the drivers run close to
+subthreshold, and a difference of tens of millivolts decays slowly and nonlinearly there, which says
+little about a threshold difference of a few millivolts.
+
+The model now sets a threshold difference of plus and minus 5 mV on one driver of two latches, with a
+DC source in series with its gate in a copy of comp_latch, and reads the stored pair difference where
+the signal starts (10.2 ns). The compensated offset is the unstored part times the sigma of the
+threshold difference, which gives 1.65 mV at tt. The same figure from 2 and 10 mV steps differs by
+under 0.1 %.
+
+Weak compensation at the cold corners
+-------------------------------------
+
+The stored fraction of a threshold difference is 0.58 at tt, 0.66 at ff_hot and 0.55 at fs_hot, but
+0.05 at ss_cold and 0.19 at sf_cold (model bench, one run a corner, schematic latch). There the
+model's compensated offset is 3.7 and 3.2 mV, close to the uncompensated 4.2 and 4.1 mV. The footer
+bias does not follow the NMOS threshold: at ss_cold fg reaches only 0.38 V by 8 ns, and oc reaches
+vpp near 5.8 ns, so san falls late and the drivers conduct for only the last half nanosecond of
+compensation. Every row is still met, because the offset row is taken at tt and a 4 mV offset is far
+below the 25 mV signal, but the technique gives little at cold. A bias that tracks the threshold (a
+replica NMOS) or an earlier oc and bias edge is the fix, and it has not been tried yet.
+
+The reference instant of the signal (10.2 ns) also lies on the edge of iso at the latches, which
+reaches half swing near 10.2 ns at tt. The stored difference keeps leaking after that (0.63 of a
+threshold difference at 10.0 ns, 0.41 at 10.5 ns, 0.34 at 12.25 ns), so the offset and sensitivity
+benches, which read at the same instant, move with the iso shifter's delay at each corner.
