@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -19,6 +20,7 @@ POINT = re.compile(r"^model tt temp=(\S+) vdd=([^:\s]+): (.*)$")
 
 
 def run_grid():
+    shutil.rmtree(OUT, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, "model", "--corner", "tt", "-j", "3", "--out", OUT,
                "--at", "vdd=" + ",".join(map(str, SUPPLIES)), "--at", "temp=" + ",".join(map(str, TEMPERATURES))]
     result = subprocess.run(command, capture_output=True, text=True)

@@ -184,6 +184,9 @@ make checkerboard       # build, then the whole-macro checkerboard at tt (8 runs
 make test               # build, then the unit tests
 make logic              # the sequencer's self-checking testbench in Icarus
 make reset              # the sequencer's reset test in Icarus
+make flow               # the sequencer through the kit's stock OpenROAD flow, slack and violations
+make model-sweep        # failure probability over supply and temperature, doc/model_sweep.rst
+make plots RUN=DIR      # the datasheet's plots from a signoff run folder
 make layout             # the sense strip's GDS in build/layout
 make picture            # doc/sense_strip.png from that GDS
 ```
@@ -231,8 +234,10 @@ transient count follows the mismatch draw.
 | rtl/ | sequencer and its cosim wrapper |
 | layout/ | the KLayout script of the sense strip, its picture script and the project's own rule measurement |
 | benches/ | one ngspice deck a bench, with its shared fixtures and the read-back script |
+| model/ | the Python model of the macro's errors and noise, its bench and its sweep |
+| flow/ | the sequencer's configuration, constraints and timing script for the kit's stock OpenROAD flow |
 | tb/ | the sequencer's testbench and reset test, with the behavioural array, the timing table checker and their run script |
 | tests/ | pytest tests, with faults/ for planted faults |
 | signoff/ | kappa.toml, the locked kappa.limits.toml, strip.toml for the drawn strip, and pending |
-| doc/ | design_review.rst, design_notes.rst, crossings.rst and the layout picture |
+| doc/ | the datasheet, design_review.rst, design_notes.rst, crossings.rst, the model sweep, the plots and their script |
 | crossings/ | the configuration of the crossing runs, outside CI |
