@@ -1,6 +1,9 @@
 * checkerboard: writes four rows with a checkerboard (pattern 0) or its inverse (pattern 1), then reads them back
 * quarter selects rows 4*quarter to 4*quarter+3; accesses start at 4 ns and run back to back every 20 ns.
 .model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
+* Every sequencer output 0.2 ns after its edge. The rows and retention benches carry the worst skew
+* at every corner, and here it would nearly double the CPU time.
+.param output_skew=0
 
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}

@@ -2,6 +2,9 @@
 * The average is taken over the last seven of eight reads. The sequencer's own power is not simulated.
 * Each block's energy per access is printed by supply in pJ. load_vdd_pj is the bench's output load.
 .model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
+* Every sequencer output 0.2 ns after its edge. The rows and retention benches carry the worst skew
+* at every corner, and here it would nearly double the CPU time.
+.param output_skew=0
 
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}

@@ -3,6 +3,9 @@
 * (22 ns), so the ripple phase walks by 2 ns from one access to the next.
 .param pattern=0
 .model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
+* Every sequencer output 0.2 ns after its edge. The rows and retention benches carry the worst skew
+* at every corner, and here it would nearly double the CPU time.
+.param output_skew=0
 
 * SUPPLY THROUGH THE PACKAGE
 vboard_vdd vdd_board 0 pulse({vdd-0.03} {vdd+0.03} 0 100p 100p 2.4n 5n)

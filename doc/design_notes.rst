@@ -358,3 +358,15 @@ The reference instant of the signal (10.2 ns) also lies on the edge of iso at th
 reaches half swing near 10.2 ns at tt. The stored difference keeps leaking after that (0.63 of a
 threshold difference at 10.0 ns, 0.41 at 10.5 ns, 0.34 at 12.25 ns), so the offset and sensitivity
 benches, which read at the same instant, move with the iso shifter's delay at each corner.
+
+Output skew and the macro benches' CPU time
+-------------------------------------------
+
+With the worst output skew in every macro bench, a checkerboard run took 20 to 21.5 minutes against
+11 before, and a rows run 8 to 11 minutes against 5 to 6 (CI run at 9b6500b, and rows at ss_cold and
+sf_cold alone). The late lines switch 0.6 ns after the others, so each access has about six more
+edges, and every edge cuts the time step. CI would have taken over 70 minutes.
+
+The skew is now chosen by the deck (``output_skew``). The rows and retention benches carry it at
+every corner, since they judge reads and the held signal, where the shortened charge sharing and
+switch gaps matter. The checkerboard, ripple and power benches keep every line at the d_cosim delay.

@@ -156,7 +156,10 @@ def relative(path, run):
     return str(path.relative_to(run))
 
 
-def save(figure, path):
+def save(figure, path, run, note, bottom=0.04):
+    """Footnote naming the run, then the PNG, held under its size limit."""
+    figure.text(0.01, 0.01, f"run {run}, {note}", fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(path, dpi=100)
     plt.close(figure)
     size = path.stat().st_size
@@ -164,8 +167,6 @@ def save(figure, path):
         raise PlotError(f"{path}: {size} bytes, over {MAX_PNG_BYTES}")
 
 
-def footnote(figure, run, text):
-    figure.text(0.01, 0.01, f"run {run}, {text}", fontsize=7, color="0.35")
 
 
 # OFFSET HISTOGRAM
@@ -197,11 +198,9 @@ def plot_offset(run, out):
     axes.set_ylabel("samples")
     axes.set_title(f"Latch offset, {len(folders)} mismatch samples at tt")
     axes.legend(fontsize=8)
-    footnote(figure, run, f"offset bench, {source}")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
 
     path = out / "offset_histogram.png"
-    save(figure, path)
+    save(figure, path, run, f"offset bench, {source}")
     print(f"{path}: run {run}, {len(folders)} samples, "
           f"{relative(folders[0] / 'run.log', run)} to {relative(folders[-1] / 'run.log', run)}, {source}")
 
@@ -301,11 +300,9 @@ def plot_read(run, out):
     panels[0].set_title(f"Read of a {value} in column 0 at tt, word line to data_out "
                         f"{figures[f'{value}_ns']:.2f} ns")
     panels[-1].set_xlabel("time (ns)")
-    footnote(figure, run, f"access bench rerun from {relative(folder / 'run.sp', run)}, {source}")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
 
     path = out / "read_waveforms.png"
-    save(figure, path)
+    save(figure, path, run, f"access bench rerun from {relative(folder / 'run.sp', run)}, {source}", bottom=0.03)
     print(f"{path}: run {run}, rerun of {relative(folder / 'run.sp', run)} with ngspice, "
           f"read of a {value} ({figures[f'{value}_ns']:.3f} ns), {source}")
 
@@ -330,11 +327,9 @@ def plot_power(run, out):
     axes.set_title(f"Read energy at tt, {total_pj:.2f} pJ per access, {total_uw:.1f} uW at 50 MHz")
     axes.legend(fontsize=8)
     axes.grid(axis="x", linewidth=0.3)
-    footnote(figure, run, f"power bench, {source}")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
 
     path = out / "power_breakdown.png"
-    save(figure, path)
+    save(figure, path, run, f"power bench, {source}")
     print(f"{path}: run {run}, {relative(folder / 'run.log', run)}, {len(blocks)} items, {source}")
 
 

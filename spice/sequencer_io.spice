@@ -1,4 +1,4 @@
-* The deck defines .param vdd and, at its top level, the d_cosim model
+* The deck defines .param vdd and output_skew and, at its top level, the d_cosim model
 * sequencer_model that loads build/cosim/sequencer_cosim.so.
 
 .subckt sequencer_io clk reset_n enable write addr5 addr4 addr3 addr2 addr1 addr0
@@ -19,6 +19,10 @@ Ainputs [%vd(reset_n vss) %vd(enable vss) %vd(write vss)
 
 * LOGIC
 * Output order follows the generated model: array_out[17:0], then control_out[16:0].
+* The deck sets output_skew to 1 for the worst skew of the routed outputs, or to 0 for every line
+* at the d_cosim delay (200 ps). The skew nearly doubles a macro access's CPU time, because the
+* late lines add edges of their own.
+.if (output_skew == 1)
 Acore [clk d_reset_n d_enable d_write d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0
 + d_din3 d_din2 d_din1 d_din0 d_uncompensated]
 + [early_wl15 early_wl14 early_wl13 early_wl12 early_wl11 early_wl10 early_wl9 early_wl8 early_wl7
@@ -28,9 +32,9 @@ Acore [clk d_reset_n d_enable d_write d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_
 
 * OUTPUT SKEW
 * The routed sequencer's outputs switch 0.2 to 0.8 ns after their clock edge (flow/constraint.sdc).
-* The deck's d_cosim delay (200 ps) gives the early end and these buffers the late end. Each late
-* line shortens a critical interval: word line to sense (charge sharing), oc off to iso on (break
-* before make) and csel to strobe (data-line split).
+* The d_cosim delay gives the early end and these buffers the late end. Each late line shortens a
+* critical interval: word line to sense (charge sharing), oc off to iso on (break before make) and
+* csel to strobe (data-line split).
 .model late_output d_buffer(rise_delay=600p fall_delay=600p)
 Alate_wl15 early_wl15 d_wl15 late_output
 Alate_wl14 early_wl14 d_wl14 late_output
@@ -60,6 +64,14 @@ Alate_wd3 early_wd3 d_wd3 late_output
 Alate_wd2 early_wd2 d_wd2 late_output
 Alate_wd1 early_wd1 d_wd1 late_output
 Alate_wd0 early_wd0 d_wd0 late_output
+.else
+Acore [clk d_reset_n d_enable d_write d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0
++ d_din3 d_din2 d_din1 d_din0 d_uncompensated]
++ [d_wl15 d_wl14 d_wl13 d_wl12 d_wl11 d_wl10 d_wl9 d_wl8 d_wl7 d_wl6 d_wl5 d_wl4
++ d_wl3 d_wl2 d_wl1 d_wl0 d_dwl_bl d_dwl_blb
++ d_eq d_iso d_oc d_bias d_sense d_sep d_csel3 d_csel2 d_csel1 d_csel0
++ d_write_enable d_wd3 d_wd2 d_wd1 d_wd0 d_strobe d_ready] sequencer_model
+.endif
 
 * OUTPUT BRIDGES
 .model sequencer_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
