@@ -106,7 +106,7 @@ RUN ?= build/signoff/kappa
 
 plots:
 	$(PYTHON) -m pip install -q -r tests/requirements.txt
-	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/plots.py $(RUN) $(if $(NAME),--name "$(NAME)")
 
 # OFFSET CONTRIBUTORS
 # Mismatch on one device group at a time, outside sign-off; the copies and runs stay under build/.

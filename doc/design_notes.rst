@@ -370,3 +370,20 @@ edges, and every edge cuts the time step. CI would have taken over 70 minutes.
 The skew is now chosen by the deck (``output_skew``). The rows and retention benches carry it at
 every corner, since they judge reads and the held signal, where the shortened charge sharing and
 switch gaps matter. The checkerboard, ripple and power benches keep every line at the d_cosim delay.
+
+Held one signal under the output skew
+-------------------------------------
+
+With the worst skew of the routed output window in the retention bench (the word line 0.6 ns late
+and sense on time), the held one gave 86.2 mV at fs_hot against the 100 mV of held_one_signal, and
+the held zero 80.6 mV (CI run at 310bd2a). With the lines aligned they were 130.1 and 93.7 mV (CI run
+at cde9bc3). The other corners stay above 120 mV for the one, and every read of the rows bench under
+the same skew is correct at every corner. The word line now has 1.4 ns before sense instead of 2.0,
+and at fs_hot (vpp 2.3 V, vdd 1.08 V, 105 C) the access device passes a one slowly.
+
+The skew applied is the late end at the slow library against the early end at the fast library,
+which no single die sees. The fix we plan to try first bounds the skew between outputs at each
+library corner in the flow's constraints (the routed outputs switch 0.56 to 0.71 ns after their
+edges at the slow library and 0.24 to 0.30 ns at the fast one, flow bench of the same run) and
+applies that skew in the benches, with the window's ends at the matching process corners. The row
+stays in signoff/pending until then.

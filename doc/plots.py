@@ -15,6 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 MAX_PNG_BYTES = 100_000
+RUN_NAME = None
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ENERGY_ITEM = re.compile(r"^(\w+)_(vdd|vpp)_pj$")
 
@@ -158,7 +159,7 @@ def relative(path, run):
 
 def save(figure, path, run, note, bottom=0.04):
     """Footnote naming the run, then the PNG, held under its size limit."""
-    figure.text(0.01, 0.01, f"run {run}, {note}", fontsize=7, color="0.35")
+    figure.text(0.01, 0.01, f"{RUN_NAME or f'run {run}'}, {note}", fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -337,7 +338,10 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet figures from a signoff run folder.")
     parser.add_argument("run", type=Path, help="run folder, for example build/signoff/kappa")
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for the PNG files")
+    parser.add_argument("--name", help="the run's name in the footnotes, for example 'CI run at 1a2b3c4'")
     arguments = parser.parse_args()
+    global RUN_NAME
+    RUN_NAME = arguments.name
 
     try:
         if not (arguments.run / "spec").is_dir():
