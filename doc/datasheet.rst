@@ -1,0 +1,358 @@
+kappa-sense datasheet
+=====================
+
+kappa-sense is a 256-bit one-transistor, one-capacitor eDRAM macro on IHP SG13G2, made as a
+scratchpad for an accelerator chip. It has 16 word lines and 16 folded bitline pairs, and a 4:1
+column mux gives a 4-bit word, so it holds 64 words. Each cell is an sg13_hv_nmos access device with
+a cap_cmim storage capacitor. Every sense amplifier cancels the threshold difference of its own
+driver pair before the word line rises, so a 25 mV bitline signal reads correctly at every corner
+without trim.
+
+The equalizer sets each pair to vbl (half of vdd). The isolation switches then open and the offset
+switches diode-connect each NMOS driver to its own bitline, while the footer sinks a few microamps.
+Each bitline settles near its own driver's threshold above the common source, so the pair stores
+the drivers' threshold difference. The flip-flop is closed again before the word line rises, and
+the footer line steps to vdd at sense, so both drivers gain the same overdrive at once. The pin
+uncompensated holds the isolation switches on and skips compensation, which gives a conventional
+latch on the same devices for comparison. The technique follows "A Threshold Difference Compensating
+Sense Amplifier for High Density Dynamic MOS RAM's" (Furuyama, Saito and Fujii), in which the
+sense nodes are precharged through the drivers.
+
+Block diagram
+-------------
+
+::
+
+              address, write, data_in, uncompensated, enable, clk, reset_n
+                                   |
+                          +--------v---------+
+                          |    sequencer     |   SystemVerilog, routed in the kit's stock flow
+                          +--------+---------+
+                                   |  kit buffers
+            +----------------------+--------------------------+
+            |                      |                          |
+     +------v------+        +------v-------+           +------v------+
+     | 21 x        |  wl,   | footer_driver|  fg       | vbl_divider |  vbl
+     | wl_shifter  |  dwl,  +------+-------+           +------+------+
+     | (vdd->vpp)  |  eq,          |                          |
+     +------+------+  iso, oc      |                          |
+            |                      |                          |
+     +------v----------------------v--------------------------v------+
+     |  group 0 .. 3:  4 x cell_column (16 cells + 2 dummy cells)    |
+     |                 sense_strip (4 x comp_latch, 4 x bitline_eq)  |
+     |                 column_mux (4:1, write driver, output latch)  |---> data_out[3:0]
+     +---------------------------------------------------------------+
+
+The macro reads and restores a whole row of 16 columns in every access, and data bit g comes from
+column group g. Group activation, which opens only the addressed group, is not built yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - core supply and ground
+   * - vpp
+     - supply
+     - 2.3 to 2.5 V
+     - boosted rail for word lines and switches
+   * - clk
+     - input
+     - vdd
+     - 500 MHz sequencer clock
+   * - reset_n
+     - input
+     - vdd
+     - asynchronous reset, all lines idle
+   * - enable
+     - input
+     - vdd
+     - starts an access at the next rising edge where ready is high
+   * - write
+     - input
+     - vdd
+     - 1 writes data_in, 0 reads
+   * - address[5:0]
+     - input
+     - vdd
+     - row[3:0] and column[1:0]
+   * - data_in[3:0]
+     - input
+     - vdd
+     - write data
+   * - uncompensated
+     - input
+     - vdd
+     - 1 holds iso on and skips compensation
+   * - data_out[3:0]
+     - output
+     - vdd
+     - read data, held until the next read
+   * - ready
+     - output
+     - vdd
+     - high when an access may start
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - vpp
+     - 2.3 V
+     - 2.4 V
+     - 2.5 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - clk frequency
+     -
+     - 500 MHz
+     - 500 MHz
+   * - access rate
+     -
+     - 50 MHz
+     - 50 MHz
+
+The signed-off corners are tt (1.2 V, 27 C, vpp 2.4 V), ss_cold (1.08 V, -40 C, vpp 2.3 V, slow
+passives), ff_hot (1.32 V, 105 C, vpp 2.5 V, fast passives), sf_cold (1.08 V, -40 C, vpp 2.5 V) and
+fs_hot (1.08 V, 105 C, vpp 2.3 V).
+
+Timing
+------
+
+An access takes 10 cycles (20 ns), and accesses can run back to back. address, write, data_in and
+uncompensated are registered on the rising edge that accepts the access, so they may change right
+after it. Each line changes on one clock edge only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - Edge
+     - Event
+   * - 0
+     - rising
+     - access accepted, request registered
+   * - 3
+     - falling
+     - eq off, iso off
+   * - 4
+     - rising
+     - oc on, footer line to its bias level (compensation)
+   * - 8
+     - rising
+     - oc off, footer line to vss, both dummy word lines off
+   * - 9
+     - falling
+     - iso on
+   * - 10
+     - rising
+     - word line and the reference line's dummy on
+   * - 12
+     - rising
+     - footer line to vdd (sense)
+   * - 14
+     - rising
+     - sep and csel on, write_enable on in a write
+   * - 15
+     - falling
+     - strobe on in a read
+   * - 16
+     - rising
+     - word line off, both dummy word lines on, write_enable off
+   * - 17
+     - falling
+     - strobe off
+   * - 18
+     - rising
+     - sense, sep and csel off
+   * - 19
+     - falling
+     - eq on
+
+With uncompensated high, iso stays on, oc stays off and the footer line stays at vss from 4 to 8 ns.
+
+::
+
+    ns        0   2   4   6   8   10  12  14  16  18  20
+    clk       --\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-\_/-
+    eq        ------\_______________________________/---
+    iso       ------\___________/-----------------------
+    oc        ________/-------\_________________________
+    fg        ________/=======\_______/-----------\_____
+    wl        ____________________/-----------\_________
+    sep, csel ____________________________/-------\_____
+    strobe    ______________________________/---\_______
+    data_out  xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx====valid====
+
+The footer line fg sits at its bias level (=) during compensation. Every edge is drawn on its clock
+edge, without the sequencer's output delay.
+
+The routed sequencer bounds every output between 0.2 and 0.8 ns after its clock edge. The rows and
+retention benches apply the worst skew that this window allows at every corner: the word lines, eq,
+oc, the footer bias, csel, write_enable and the write data switch 0.6 ns later than sense, sep, iso,
+strobe and the dummy word lines. That shortens the charge sharing before sense to 1.4 ns, the gap between oc off and iso on
+to 0.4 ns, and the gap between csel and strobe to 0.4 ns.
+
+Sequencer
+---------
+
+The sequencer (rtl/sequencer.sv) is routed by flow/run.sh through the kit's stock OpenROAD flow and
+timed with the RCX parasitics of the routed result at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries, with a 5 % derate. Its self-checking testbench and reset test run in Icarus with a
+behavioural array. The figures are in the results table below (sequencer rows).
+
+Model
+-----
+
+model/ holds a model of the macro's errors and noise. It takes its parameters at each corner from
+block simulations in the same run (model/bench.py):
+
+- the bitline signal of a stored one and zero, k (V_held - V_ref) + V_coupling, with the transfer
+  ratio k and the residual word-line coupling fitted from a read of two known levels, the held
+  levels from a cell column held 5 us, and the compensated bitline level V_ref;
+- the compensated offset, (1 - s) sigma_dVT, with s the measured stored fraction of a threshold
+  difference, and the uncompensated offset, k ((C_B + C_N)/C_S + 1) sigma_dVT after "A Threshold
+  Difference Compensating Sense Amplifier for High Density Dynamic MOS RAM's" (the conventional
+  amplifier's sensitivity), with sigma_dVT from the kit's matching coefficient and the driver size;
+- a kT/C noise figure estimated from .noise of the pair with the access switch on (ngspice has no
+  periodic noise analysis, so this is an estimate);
+- the failure probability of a read from the smaller signal over the combined offset and noise.
+
+The model is held to the transistors on the signal after the hold (model_signal) and to a 40 mV
+margin (model_margin) at every corner. The model bench of the CI run at 310bd2a gave the figures
+below, with the sense strip extracted and the stored fraction from the schematic latch. The
+transistor signal is read on the group itself after the same hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - One, model / transistors (mV)
+     - Zero, model / transistors (mV)
+     - Error (%)
+     - C_S (fF)
+     - C_B (fF)
+     - k
+     - Stored fraction
+     - Offset comp. / uncomp. (mV)
+     - Noise (uV, estimate)
+     - log10 P(fail)
+   * - tt
+     - 169 / 170
+     - 132.1 / 137.6
+     - 3.976
+     - 18.11
+     - 56.3
+     - 0.2574
+     - 0.5772
+     - 1.649 / 4.124
+     - 502.4
+     - -1278
+   * - ss_cold
+     - 143.9 / 142.6
+     - 128.3 / 133.7
+     - 4.067
+     - 19.85
+     - 60.67
+     - 0.2647
+     - 0.05341
+     - 3.692 / 4.188
+     - 433.9
+     - -260.5
+   * - ff_hot
+     - 188.9 / 188.5
+     - 116.2 / 120.8
+     - 3.815
+     - 16.38
+     - 53.28
+     - 0.2418
+     - 0.6612
+     - 1.322 / 4.01
+     - 634.4
+     - -1367
+   * - sf_cold
+     - 145.2 / 145.2
+     - 120.4 / 125.8
+     - 4.307
+     - 18.11
+     - 57.61
+     - 0.2489
+     - 0.187
+     - 3.171 / 4.058
+     - 440.6
+     - -309.2
+   * - fs_hot
+     - 134.4 / 133.4
+     - 103.7 / 110.4
+     - 6.072
+     - 18.12
+     - 57.42
+     - 0.2427
+     - 0.5492
+     - 1.758 / 3.946
+     - 611.1
+     - -675.7
+
+The compensated offset at tt (1.65 mV) and the uncompensated one (4.12 mV) sit near the offset
+bench's 1.79 and 3.73 mV. At ss_cold and sf_cold the pair stores only 5 and 19 % of a threshold
+difference, so compensation gains little there, although every row is met. The failure
+probability is so small because the smallest signal (104 mV) is more than 50 times the combined sigma
+of offset and noise. doc/model_sweep.rst gives the same figures over supply and temperature at tt.
+
+Results
+-------
+
+.. include:: results.rst
+
+signoff prints "on the schematic" for every row of this configuration, which judges a transistor-level
+macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
+layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
+with estimated wire loads. Two rows are missed and stay pending: read_power (271.6 uW against
+150 uW, after six recorded attempts), and the held one signal under the worst output skew (86.2 mV
+at fs_hot against the project's own 100 mV, no attempt yet). Group activation, which opens only the
+addressed group, is the planned fix for read power.
+
+Figures
+-------
+
+.. figure:: offset_histogram.png
+
+   Input-referred offset of the compensated and the uncompensated latch, 40 mismatch samples at tt,
+   schematic latch (offset bench of the CI run at 310bd2a).
+
+.. figure:: model_signal.png
+
+   Bitline signal of a held one and zero after 5 us over supply and temperature at tt process,
+   model as lines and transistor points as markers (make model-sweep, the run at 457ac80).
+
+.. figure:: read_waveforms.png
+
+   One read at tt, re-simulated from the access bench's deck of the CI run at 310bd2a (extracted strip).
+
+.. figure:: power_breakdown.png
+
+   Energy of one read at tt by block and supply (power bench of the CI run at 310bd2a, extracted strip).
+
+.. figure:: sense_strip.png
+
+   Layout of the sense strip of one group, drawn by layout/sense_strip.py (14.4 x 45.75 um).

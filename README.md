@@ -5,7 +5,8 @@ an accelerator chip. It has 16 word lines and 16 folded bitline pairs, and a 4:1
 4-bit word, so it holds 64 words. Every sense amplifier cancels the threshold difference of its own
 driver pair before the word line rises, so a 25 mV bitline signal reads correctly without trim. The
 core runs from vdd (1.08 to 1.32 V) and the word lines and switches from a boosted rail vpp (2.3 to
-2.5 V), over -40 to 105 C.
+2.5 V), over -40 to 105 C. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
+timing, every row of the specification with its figure and the main curves.
 
 ```
             address, write, data_in, uncompensated, clk, reset_n
@@ -83,11 +84,12 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit cde9bc3 (`signoff
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 310bd2a (`signoff
 run` on signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by layout/sense_strip.py and
 simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
 whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
-The worst value over the corners and samples of each row is given.
+The worst value over the corners and samples of each row is given. The datasheet carries the same
+run's table as signoff printed it.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
@@ -96,15 +98,18 @@ The worst value over the corners and samples of each row is given.
 | offset_uncompensated (stretch) | ratio at least 2.5 | 3.73 mV sigma, ratio 2.09 (not met) | tt, 40 samples | schematic latch | offset |
 | access_time | at most 5 ns | 4.57 ns | sf_cold | extracted strip | access |
 | checkerboard_typical | 0 bits | 0 bits, 8 runs | tt | macro, extracted strip | checkerboard |
-| corner_rows | 0 bits | 0 bits, 10 runs | every corner | macro, extracted strip | rows |
+| corner_rows | 0 bits | 0 bits, 10 runs, under the worst output skew | every corner | macro, extracted strip | rows |
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
-| retention_one | at least 0.85 V | 0.959 V | fs_hot | macro, extracted strip | retention |
-| retention_zero | at most 0.2 V | 0.039 V | fs_hot | macro, extracted strip | retention |
+| retention_one | at least 0.85 V | 1.014 V | fs_hot | macro, extracted strip | retention |
+| retention_zero | at most 0.2 V | 0.067 V | fs_hot | macro, extracted strip | retention |
 | read_power | at most 150 uW | 271.6 uW (missed, pending) | tt | macro, extracted strip | power |
-| model_signal, model_margin | 10 %, 40 mV | not built | | model | |
+| model_signal | at most 10 % | 6.07 % | fs_hot | model against the transistors | model |
+| model_margin | at least 40 mV | 103.7 mV (the zero) | fs_hot | model | model |
 | sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 23352 checks | | RTL in Icarus | logic |
-| sequencer_reset | 0 unknown outputs | 0 in 144 resets | | RTL in Icarus | reset |
-| sequencer_setup, _hold, _route | 0 ns, 0 ns, 0 | not built | | flow | |
+| sequencer_reset | 0 unknown outputs | 0 | | RTL in Icarus | reset |
+| sequencer_setup | at least 0 ns | 0.087 ns (iso, slow library) | | routed sequencer | flow |
+| sequencer_hold | at least 0 ns | 0.036 ns | | routed sequencer | flow |
+| sequencer_route | 0 | 0 | | routed sequencer | flow |
 
 The project's own rows:
 
@@ -112,12 +117,28 @@ The project's own rows:
 |---|---|---|---|---|
 | sensitivity_signal_low, _high | 24 to 26 mV | 24.80 to 25.36 mV | fs_hot, ff_hot | sensitivity |
 | ripple_at_pins | at least 60 mV | 270.2 mV | fs_hot | ripple |
-| held_one_signal | at least 100 mV | 130.1 mV | fs_hot | retention |
-| held_zero_signal | at least 60 mV | 93.7 mV | fs_hot | retention |
+| held_one_signal | at least 100 mV | 86.2 mV under the worst output skew (missed, pending) | fs_hot | retention |
+| held_zero_signal | at least 60 mV | 80.6 mV under the worst output skew | fs_hot | retention |
 | startup_lines_low | at most 0.3 V | 0.026 V | sf_cold | startup |
 | strip_25mv (strip.toml) | 0 errors | 0, no mismatch | every corner | sensitivity |
 | strip_tie_distance (strip.toml) | at most 20 um | 10.66 um | | rules |
 | strip_wide_spacing (strip.toml) | 0 | 0 | | rules |
+
+The routed sequencer's outputs switch 0.24 to 0.71 ns after their clock edges, inside the 0.2 to
+0.8 ns window of its constraints. The rows and retention benches apply the worst skew of that
+window at every corner (the word lines, eq, oc, the footer bias, csel and the write lines 0.6 ns
+after the others), and the checkerboard, ripple and power benches keep every line 0.2 ns after its
+edge. Under the skew the held one falls from 130.1 to 86.2 mV at fs_hot, since charge sharing before
+sense shrinks from 2.0 to 1.4 ns (design notes, held one signal under the output skew).
+
+The model bench prints, at every corner, the model's and the transistors' signal after the hold (the
+model within 3.8 to 6.1 %), C_S of 16.4 to 19.8 fF, C_B of 53 to 61 fF, the stored fraction of a
+threshold difference, the compensated and uncompensated offsets (1.65 and 4.12 mV at tt against
+1.79 and 3.73 mV from the offset bench), the kT/C noise of the pair as an estimate from .noise
+(434 to 634 uV) and the failure probability of a read. The stored fraction is 0.05 at ss_cold and
+0.19 at sf_cold, so compensation does little at cold (design notes, weak compensation at the cold
+corners). doc/model_sweep.rst gives the model over supply and temperature (make model-sweep, run
+at 457ac80).
 
 The held signals are the change in pair difference on the stored cell's own column, from just
 before the word line rises to just before sense, in the read after the 5 us hold. The same run
@@ -126,13 +147,13 @@ printed, without a row on them:
   in the budget;
 - bitlines 45 to 155 mV below vbl after compensation (ss_cold to ff_hot), against a planned 100 to
   150 mV;
-- vbl at the last access of the rows bench within 13 mV of vdd/2 at every corner;
+- vbl at the last access of the rows bench within 20 mV of vdd/2 at every corner (ff_hot the worst);
 - the pair split by half of vdd 3.1 to 3.8 ns after the sense edge at 25 mV.
 
-Both planted faults were caught: kick_cap_on_b (the shifter's kick capacitor on the wrong node)
+All four planted faults were caught: kick_cap_on_b (the shifter's kick capacitor on the wrong node)
 fails startup_lines_low, and header_source_open (a header source strap short of the vdd rail) fails
-LVS of the strip. The noise of the clocked latch has not been estimated yet (it will come from
-.noise, as an estimate). doc/crossings.rst gives the crossing runs outside CI.
+LVS of the strip, small_storage_cap (every storage capacitor a quarter of its area) fails
+model_margin, and late_word_line fails sequencer_bench. doc/crossings.rst gives the crossing runs outside CI.
 
 ## Sense strip layout
 
@@ -197,33 +218,33 @@ make picture            # doc/sense_strip.png from that GDS
 ## CPU time
 
 Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run at
-0a8e5bb (the logic and reset row in the run at cde9bc3), taken from each run folder's times. One macro access costs about 21 s of one thread at tt.
+310bd2a, taken from each run folder's times (a run's wall time with every core busy, which is close
+to its CPU time). One aligned macro access costs about 30 s of one thread at tt on that machine.
 
 | Bench | Runs | Accesses a run | CPU each | CPU in all |
 |---|---|---|---|---|
-| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two) | 30 to 44 s | 114 min |
-| checkerboard, tt | 8 | 32 | 11 min | 90 min |
-| rows, 5 corners, 2 patterns | 10 | 16 | 5.1 to 6.2 min | 56 min |
-| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 6.2 to 7.3 min | 34 min |
-| offset, secant search in both modes, 40 samples | 40 | 7 to 10 transients of 15 ns | 27 to 42 s | 23 min |
-| retention, 5 corners | 5 | 2 and a 5 us hold | 1.5 to 1.8 min | 8.3 min |
-| power, tt | 1 | 8 | 2.7 min | 2.7 min |
-| startup, 5 corners | 5 | none | 13 s | 1.1 min |
-| access, one group, 5 corners | 5 | 3 | 12 s | 1.0 min |
-| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 3 s | 0.1 min |
+| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two) | 32 to 62 s | 150 min |
+| checkerboard, tt | 8 | 32 | 15.7 to 16.4 min | 128 min |
+| rows, 5 corners, 2 patterns, worst output skew | 10 | 16 | 7.0 to 10.2 min | 89 min |
+| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 7.9 to 9.1 min | 42 min |
+| offset, secant search in both modes, 40 samples | 40 | 7 to 10 transients of 15 ns | 38 to 74 s | 34 min |
+| retention, 5 corners, worst output skew | 5 | 2 and a 5 us hold | 2.2 to 2.5 min | 12 min |
+| power, tt | 1 | 8 | 4.3 min | 4.3 min |
+| model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 35 to 43 s | 3.1 min |
+| startup, 5 corners | 5 | none | 16 to 20 s | 1.4 min |
+| access, one group, 5 corners | 5 | 3 | 19 to 22 s | 1.7 min |
+| flow, routed sequencer (2 cores) | 1 | none | 68 s | 1.1 min (wall) |
+| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 4 s | 0.1 min |
+| planted faults (startup, model and logic rows again) | 3 | as their benches | | 1.6 min (wall) |
 
-The whole `signoff run` took 357.5 CPU-minutes and 51 minutes on 8 cores (3069 s) in the run at
-cde9bc3, of which the strip configuration took under a minute. Build and unit tests take 21 s. The run
-at 0a8e5bb took 333 CPU-minutes and 44 minutes for the same accesses. Some of the difference is
-model runs that shared the machine during the later run. Both are within the 60 minutes that CI must
-keep to, and over the 30 minutes that it aims at. On 2 cores the same work would take about 3 hours,
-over CI's 120-minute limit.
-
-The macro benches take the sequencer's clock as a digital event list, because an analog clock cut
-the time step at every edge (design notes, CI over its time limit with the drawn strip). Against
-the previous CI run (496 CPU-minutes, 65 minutes) that, and leaving the shifters of unread rows out
-of the strip benches, are the whole change. Both runs simulated the same accesses, apart from the offset search, whose
-transient count follows the mismatch draw.
+The benches took about 470 CPU-minutes, and the spec stage of `signoff run` on signoff/kappa.toml
+took 3649 s, so the whole run took 64 minutes on 8 cores, over the 60 minutes that CI must keep
+to. The same work without the skew took 357.5 CPU-minutes and 51 minutes at cde9bc3, and every bench
+that did not change ran about 35 % slower in this run (checkerboard 16 against 11 minutes a run), so
+part of the rise is the machine. The skew in the rows and retention benches adds about 35
+CPU-minutes, and the model, the flow and the new fault about 6. The cut that is planned is the
+sensitivity bench's third pass, which a calibration that lands within 1 mV in the second pass makes
+unnecessary (a third of its CPU time), together with a leaner word-line shifter.
 
 ## Layout of the repository
 
