@@ -385,5 +385,8 @@ The skew applied is the late end at the slow library against the early end at th
 which no single die sees. The fix we plan to try first bounds the skew between outputs at each
 library corner in the flow's constraints (the routed outputs switch 0.56 to 0.71 ns after their
 edges at the slow library and 0.24 to 0.30 ns at the fast one, flow bench of the same run) and
-applies that skew in the benches, with the window's ends at the matching process corners. The row
-stays in signoff/pending until then.
+applies that skew in the benches, with the window's ends at the matching process corners. A
+retention run at fs_hot with the late lines 0.15 ns late instead of 0.6, the spread of the routed
+outputs at the slow library, gave 129.7 mV for the held one and 96.4 mV for the held zero (``signoff
+sim`` of the retention bench on a copy of 75afe70 with only the late buffers' delay changed). The
+row stays in signoff/pending until the flow bounds that skew and CI meets the row.
