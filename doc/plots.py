@@ -15,7 +15,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 MAX_PNG_BYTES = 100_000
-RUN_NAME = None
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ENERGY_ITEM = re.compile(r"^(\w+)_(vdd|vpp)_pj$")
 
@@ -157,9 +156,9 @@ def relative(path, run):
     return str(path.relative_to(run))
 
 
-def save(figure, path, run, note, bottom=0.04):
+def save(figure, path, run_label, note, bottom=0.04):
     """Footnote naming the run, then the PNG, held under its size limit."""
-    figure.text(0.01, 0.01, f"{RUN_NAME or f'run {run}'}, {note}", fontsize=7, color="0.35")
+    figure.text(0.01, 0.01, f"{run_label}, {note}", fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -183,7 +182,7 @@ def offset_samples(run):
     return folders, compensated, uncompensated
 
 
-def plot_offset(run, out):
+def plot_offset(run, out, run_label):
     folders, compensated, uncompensated = offset_samples(run)
     source = netlist_source(folders[0])
     low = min(compensated + uncompensated)
@@ -201,7 +200,7 @@ def plot_offset(run, out):
     axes.legend(fontsize=8)
 
     path = out / "offset_histogram.png"
-    save(figure, path, run, f"offset bench, {source}")
+    save(figure, path, run_label, f"offset bench, {source}")
     print(f"{path}: run {run}, {len(folders)} samples, "
           f"{relative(folders[0] / 'run.log', run)} to {relative(folders[-1] / 'run.log', run)}, {source}")
 
@@ -265,7 +264,7 @@ def simulate_access(run, scratch):
     return folder, figures, data
 
 
-def plot_read(run, out):
+def plot_read(run, out, run_label):
     with tempfile.TemporaryDirectory(prefix="plots_") as scratch:
         folder, figures, data = simulate_access(run, Path(scratch))
     source = netlist_source(folder)
@@ -303,13 +302,13 @@ def plot_read(run, out):
     panels[-1].set_xlabel("time (ns)")
 
     path = out / "read_waveforms.png"
-    save(figure, path, run, f"access bench rerun from {relative(folder / 'run.sp', run)}, {source}", bottom=0.03)
+    save(figure, path, run_label, f"access bench rerun from {relative(folder / 'run.sp', run)}, {source}", bottom=0.03)
     print(f"{path}: run {run}, rerun of {relative(folder / 'run.sp', run)} with ngspice, "
           f"read of a {value} ({figures[f'{value}_ns']:.3f} ns), {source}")
 
 
 # POWER BREAKDOWN
-def plot_power(run, out):
+def plot_power(run, out, run_label):
     folder = corner_folder(run, "power", "tt")
     items, total_pj, total_uw = energy_items(folder / "run.log")
     source = netlist_source(folder)
@@ -330,7 +329,7 @@ def plot_power(run, out):
     axes.grid(axis="x", linewidth=0.3)
 
     path = out / "power_breakdown.png"
-    save(figure, path, run, f"power bench, {source}")
+    save(figure, path, run_label, f"power bench, {source}")
     print(f"{path}: run {run}, {relative(folder / 'run.log', run)}, {len(blocks)} items, {source}")
 
 
@@ -340,16 +339,15 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for the PNG files")
     parser.add_argument("--name", help="the run's name in the footnotes, for example 'CI run at 1a2b3c4'")
     arguments = parser.parse_args()
-    global RUN_NAME
-    RUN_NAME = arguments.name
+    run_label = arguments.name or f"run {arguments.run}"
 
     try:
         if not (arguments.run / "spec").is_dir():
             raise PlotError(f"{arguments.run}: not a signoff run folder (no spec/)")
         arguments.out.mkdir(parents=True, exist_ok=True)
-        plot_offset(arguments.run, arguments.out)
-        plot_power(arguments.run, arguments.out)
-        plot_read(arguments.run, arguments.out)
+        plot_offset(arguments.run, arguments.out, run_label)
+        plot_power(arguments.run, arguments.out, run_label)
+        plot_read(arguments.run, arguments.out, run_label)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
