@@ -1,13 +1,22 @@
 """Slack, output windows and route violations of the routed sequencer, from the flow's logs."""
+import os
 import re
 import sys
 
-OUTPUT_EARLY = 0.2
-OUTPUT_LATE = 0.8
+CONSTRAINTS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "constraint.sdc")
 
 
 def fail(message):
     sys.exit(f"flow/figures.py: {message}")
+
+
+def output_window(path=CONSTRAINTS):
+    """The early and late ends of the output window, as the constraints set them."""
+    text = open(path).read()
+    ends = [re.search(rf"^set output_{end} ([0-9.]+)$", text, re.MULTILINE) for end in ("early", "late")]
+    if not all(ends):
+        fail(f"no output_early or output_late in {path}")
+    return tuple(float(end.group(1)) for end in ends)
 
 
 def read_timing(path):
@@ -24,7 +33,7 @@ def read_timing(path):
         fields = line.split()
         if len(fields) == 2 and fields[0] == "clk":
             worst[section] = float(fields[1])
-        elif len(fields) >= 4 and fields[1] == "(output)":
+        elif len(fields) >= 5 and fields[1] == "(output)":
             outputs.setdefault(section, {})[fields[0]] = float(fields[4])
     for corner in ("slow", "fast"):
         for delay in ("max", "min"):
@@ -48,9 +57,10 @@ def main(timing_log, route_log):
     setup = min(worst[corner, "max"] for corner in ("slow", "fast"))
     hold = min(worst[corner, "min"] for corner in ("slow", "fast"))
 
-    # Output max paths end OUTPUT_LATE after the edge and min paths OUTPUT_EARLY before it.
-    late = max(OUTPUT_LATE - slack for corner in ("slow", "fast") for slack in outputs[corner, "max"].values())
-    early = min(OUTPUT_EARLY + slack for corner in ("slow", "fast") for slack in outputs[corner, "min"].values())
+    # Output max paths end output_late after the edge and min paths output_early before it.
+    output_early, output_late = output_window()
+    late = max(output_late - slack for corner in ("slow", "fast") for slack in outputs[corner, "max"].values())
+    early = min(output_early + slack for corner in ("slow", "fast") for slack in outputs[corner, "min"].values())
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
