@@ -5,7 +5,7 @@
 * equalize on in between. The first read waits 400 ns after power-up, so that vbl has settled from
 * the operating point, in which the sequencer outputs are still low.
 .model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
-* Worst skew of the routed outputs, 0.2 to 0.8 ns after their edge
+* Worst skew of the routed outputs at one library corner: some lines 0.25 ns after the others
 .param output_skew=1
 
 vvdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * rows: writes rows 0 and 15 with a checkerboard (pattern 0) or its inverse (pattern 1), then reads them back
 * Accesses start at 4 ns and run back to back every 20 ns.
 .model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
-* Worst skew of the routed outputs, 0.2 to 0.8 ns after their edge
+* Worst skew of the routed outputs at one library corner: some lines 0.25 ns after the others
 .param output_skew=1
 
 vvdd vdd 0 {vdd}

@@ -381,12 +381,19 @@ at cde9bc3). The other corners stay above 120 mV for the one, and every read of 
 the same skew is correct at every corner. The word line now has 1.4 ns before sense instead of 2.0,
 and at fs_hot (vpp 2.3 V, vdd 1.08 V, 105 C) the access device passes a one slowly.
 
-The skew applied is the late end at the slow library against the early end at the fast library,
-which no single die sees. The fix we plan to try first bounds the skew between outputs at each
-library corner in the flow's constraints (the routed outputs switch 0.56 to 0.71 ns after their
-edges at the slow library and 0.24 to 0.30 ns at the fast one, flow bench of the same run) and
-applies that skew in the benches, with the window's ends at the matching process corners. A
-retention run at fs_hot with the late lines 0.15 ns late instead of 0.6, the spread of the routed
-outputs at the slow library, gave 129.7 mV for the held one and 96.4 mV for the held zero (``signoff
-sim`` of the retention bench on a copy of 75afe70 with only the late buffers' delay changed). The
-row stays in signoff/pending until the flow bounds that skew and CI meets the row.
+The skew applied was the late end at the slow library against the early end at the fast library,
+which no single die sees. The routed outputs switch 0.56 to 0.71 ns after their edges at the slow
+library and 0.24 to 0.30 ns at the fast one (flow bench of the same run). A retention run at fs_hot
+with the late lines 0.15 ns late instead of 0.6, the spread of the routed outputs at the slow
+library, gave 129.7 mV for the held one and 96.4 mV for the held zero (``signoff sim`` of the
+retention bench on a copy of 75afe70 with only the late buffers' delay changed).
+
+Attempt 1: the constraints now also bound the spread between the outputs at one library corner to
+0.25 ns (``output_spread`` in flow/constraint.sdc). SDC has no command for the spread between
+unrelated outputs, so the flow bench takes it from the routed arrival times, the latest max path
+(late derate) against the earliest min path (early derate) at the same corner, and prints it for the
+own row sequencer_output_spread: 0.152 ns at the slow library and 0.066 ns at the fast one
+(``signoff sim`` of the flow bench). The rows and retention benches now delay the word lines, eq, oc,
+the footer bias, csel and the write lines 0.25 ns against the other lines at every corner, the whole
+of that bound. A retention run at fs_hot (``signoff sim`` with the sense strip's schematic) gave
+127.6 mV for the held one and 95.7 mV for the held zero, with retention_one at 0.991 V.

@@ -116,13 +116,16 @@ Second reading
      - Unbounded skew between sequencer outputs can start sense before the signal develops, or
        overlap iso and oc.
      - The flow's constraints hold every output between 0.2 and 0.8 ns after its launching edge
-       at the slow and fast libraries. The rows and retention benches delay the word lines, eq,
-       oc, the footer bias, csel, write_enable and the write data 0.6 ns more than the other
-       lines at every corner, which shortens charge sharing, the oc-to-iso gap and the
-       csel-to-strobe gap by the whole window. The checkerboard, ripple and power benches keep
-       the lines aligned, because the skew nearly doubles an access's CPU time.
-     - sequencer_setup, sequencer_hold (the window); corner_rows, retention_one, retention_zero,
-       held_one_signal and held_zero_signal under the skew
+       at the slow and fast libraries, and the outputs of one library corner within 0.25 ns of
+       each other, which the flow bench takes from the routed arrival times. The rows and
+       retention benches delay the word lines, eq, oc, the footer bias, csel, write_enable and
+       the write data 0.25 ns more than the other lines at every corner, which shortens charge
+       sharing, the oc-to-iso gap and the csel-to-strobe gap by the whole bound. The
+       checkerboard, ripple and power benches keep the lines aligned, because the skew nearly
+       doubles an access's CPU time.
+     - sequencer_setup, sequencer_hold (the window), sequencer_output_spread (the bound);
+       corner_rows, retention_one, retention_zero, held_one_signal and held_zero_signal under
+       the skew
    * - S4
      - serious
      - One signal polarity per latch lets a latch that misreads the other polarity pass.

@@ -30,6 +30,13 @@ set_output_delay -clock clk -min [expr -$output_early] $rising_outputs
 set_output_delay -clock clk -clock_fall -max [expr $clk_period - $output_late] $falling_outputs
 set_output_delay -clock clk -clock_fall -min [expr -$output_early] $falling_outputs
 
+# SKEW
+# At one library corner, as on one die, every output switches within output_spread of every other,
+# each from its own edge. The macro's corner benches delay the word lines, eq, oc, bias, csel and
+# the write lines by this much against the other lines. SDC has no command for the spread between
+# unrelated outputs, so flow/figures.py takes it from the routed arrival times at each corner.
+set output_spread 0.25
+
 # DERATES
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

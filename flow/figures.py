@@ -10,13 +10,17 @@ def fail(message):
     sys.exit(f"flow/figures.py: {message}")
 
 
+def constraint(name, path=CONSTRAINTS):
+    """A number that the constraints set with `set NAME VALUE`."""
+    found = re.search(rf"^set {name} ([0-9.]+)$", open(path).read(), re.MULTILINE)
+    if not found:
+        fail(f"no {name} in {path}")
+    return float(found.group(1))
+
+
 def output_window(path=CONSTRAINTS):
     """The early and late ends of the output window, as the constraints set them."""
-    text = open(path).read()
-    ends = [re.search(rf"^set output_{end} ([0-9.]+)$", text, re.MULTILINE) for end in ("early", "late")]
-    if not all(ends):
-        fail(f"no output_early or output_late in {path}")
-    return tuple(float(end.group(1)) for end in ends)
+    return constraint("output_early", path), constraint("output_late", path)
 
 
 def read_timing(path):
@@ -59,14 +63,20 @@ def main(timing_log, route_log):
 
     # Output max paths end output_late after the edge and min paths output_early before it.
     output_early, output_late = output_window()
-    late = max(output_late - slack for corner in ("slow", "fast") for slack in outputs[corner, "max"].values())
-    early = min(output_early + slack for corner in ("slow", "fast") for slack in outputs[corner, "min"].values())
+    late = {corner: max(output_late - slack for slack in outputs[corner, "max"].values())
+            for corner in ("slow", "fast")}
+    early = {corner: min(output_early + slack for slack in outputs[corner, "min"].values())
+             for corner in ("slow", "fast")}
+    # The spread at one corner: its latest max path (late derate) against its earliest min path
+    # (early derate).
+    spread = max(late[corner] - early[corner] for corner in ("slow", "fast"))
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {read_violations(route_log)}")
-    print(f"output_earliest_ns = {early:.4f}")
-    print(f"output_latest_ns = {late:.4f}")
+    print(f"output_earliest_ns = {min(early.values()):.4f}")
+    print(f"output_latest_ns = {max(late.values()):.4f}")
+    print(f"output_spread_ns = {spread:.4f}")
 
 
 if __name__ == "__main__":
