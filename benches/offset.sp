@@ -67,9 +67,11 @@ while mode lt modes
   * threshold, so a secant on it lands close to the threshold. Each step lands 0.29 mV past the
   * estimate, so that the next run is likely to close the bracket. The search ends when two runs
   * with opposite decisions are no more than 0.977 mV of cell level apart, the final bracket of a
-  * nine-step bisection over 0.23 to 0.73 V.
+  * nine-step bisection over 0.23 to 0.73 V. The first run starts near the threshold of its mode at
+  * tt: the compensated line sits near 0.5 V and the uncompensated one at vdd/2, and the
+  * uncompensated threshold lay at 0.536 to 0.560 V in four samples.
   let resolution = 0.5/512
-  let middle = 0.48
+  let middle = 0.48 + 0.07*mode
   let gain = 10
   let slope = 0.3
   let have_low = 0
