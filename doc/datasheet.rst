@@ -207,11 +207,12 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 The footer line fg sits at its bias level (=) during compensation. Every edge is drawn on its clock
 edge, without the sequencer's output delay.
 
-The routed sequencer bounds every output between 0.2 and 0.8 ns after its clock edge. The rows and
-retention benches apply the worst skew that this window allows at every corner: the word lines, eq,
-oc, the footer bias, csel, write_enable and the write data switch 0.6 ns later than sense, sep, iso,
-strobe and the dummy word lines. That shortens the charge sharing before sense to 1.4 ns, the gap between oc off and iso on
-to 0.4 ns, and the gap between csel and strobe to 0.4 ns.
+The routed sequencer bounds every output between 0.2 and 0.8 ns after its clock edge, and the
+outputs of one library corner within 0.25 ns of each other. The rows and retention benches apply
+that bound at every corner: the word lines, eq, oc, the footer bias, csel, write_enable and the
+write data switch 0.25 ns later than sense, sep, iso, strobe and the dummy word lines. That shortens
+the charge sharing before sense to 1.75 ns, the gap between oc off and iso on to 0.75 ns, and the
+gap between csel and strobe to 0.75 ns.
 
 Sequencer
 ---------
@@ -239,7 +240,7 @@ block simulations in the same run (model/bench.py):
 - the failure probability of a read from the smaller signal over the combined offset and noise.
 
 The model is held to the transistors on the signal after the hold (model_signal) and to a 40 mV
-margin (model_margin) at every corner. The model bench of the CI run at 310bd2a gave the figures
+margin (model_margin) at every corner. The model bench of the CI run at bb10fc2 gave the figures
 below, with the sense strip extracted and the stored fraction from the schematic latch. The
 transistor signal is read on the group itself after the same hold.
 
@@ -327,10 +328,9 @@ Results
 signoff prints "on the schematic" for every row of this configuration, which judges a transistor-level
 macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
 layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
-with estimated wire loads. Two rows are missed and stay pending: read_power (271.6 uW against
-150 uW, after six recorded attempts), and the held one signal under the worst output skew (86.2 mV
-at fs_hot against the project's own 100 mV, no attempt yet). Group activation, which opens only the
-addressed group, is the planned fix for read power.
+with estimated wire loads. One row is missed and stays pending: read_power (271.6 uW against
+150 uW, after six recorded attempts). Group activation, which opens only the addressed group, is
+the planned fix.
 
 Figures
 -------
@@ -338,7 +338,7 @@ Figures
 .. figure:: offset_histogram.png
 
    Input-referred offset of the compensated and the uncompensated latch, 40 mismatch samples at tt,
-   schematic latch (offset bench of the CI run at 310bd2a).
+   schematic latch (offset bench of the CI run at bb10fc2).
 
 .. figure:: model_signal.png
 
@@ -347,11 +347,11 @@ Figures
 
 .. figure:: read_waveforms.png
 
-   One read at tt, re-simulated from the access bench's deck of the CI run at 310bd2a (extracted strip).
+   One read at tt, re-simulated from the access bench's deck of the CI run at bb10fc2 (extracted strip).
 
 .. figure:: power_breakdown.png
 
-   Energy of one read at tt by block and supply (power bench of the CI run at 310bd2a, extracted strip).
+   Energy of one read at tt by block and supply (power bench of the CI run at bb10fc2, extracted strip).
 
 .. figure:: sense_strip.png
 

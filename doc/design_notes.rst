@@ -396,4 +396,38 @@ own row sequencer_output_spread: 0.152 ns at the slow library and 0.066 ns at th
 (``signoff sim`` of the flow bench). The rows and retention benches now delay the word lines, eq, oc,
 the footer bias, csel and the write lines 0.25 ns against the other lines at every corner, the whole
 of that bound. A retention run at fs_hot (``signoff sim`` with the sense strip's schematic) gave
-127.6 mV for the held one and 95.7 mV for the held zero, with retention_one at 0.991 V.
+127.6 mV for the held one and 95.7 mV for the held zero, with retention_one at 0.991 V. The CI run
+at bb10fc2, with the strip extracted, gave the same figures at fs_hot (127.56 and 95.65 mV), the
+five corners 127.6 to 184.0 mV for the one, and every read of the rows bench correct at every
+corner. The row met, and it left signoff/pending.
+
+CI at 64 minutes after the output skew
+--------------------------------------
+
+The CI run at 310bd2a took 64 minutes on 8 cores, over its 60. The benches took about 470
+CPU-minutes; the sensitivity bench alone took 150 and the offset bench 34, and the skew added about
+35 to the rows and retention benches. On the machine of that run every bench that had not changed
+ran about 35 % slower than at cde9bc3.
+
+Each transient of the sensitivity bench runs at its 20 ps step limit nearly everywhere (1725 time
+points for the 32.4 ns of a calibration pass), so its time goes with the simulated time. Its first
+two passes only set the cell levels of the third, which is the counted one. They now take steps of
+up to 100 ps: at nominal tt their signals moved by under 0.1 mV, and the counted pass, which keeps
+20 ps, landed within 0.15 mV of 25 mV (``signoff sim`` with and without the change, same deck
+otherwise). A landing within 1 mV in two passes was tried first: a first transient to the first
+word line takes each line's compensated level, the second reads the cells a typical setting away
+from their lines, and the counted pass corrects along each access's slope. It landed within 0.69 mV
+in 20 samples over the five corners, against 0.15 mV for three passes, because the two latches of a
+neighbouring pair differ in coupling by a few millivolts, so a slope from a pair misses a cell's own
+slope by up to 12 %. With the own rows at 24 and 26 mV that was too close, and it saved 5 s a sample
+more than the coarse passes.
+
+The offset bench's uncompensated search started at 0.48 V, about 25 mV of signal from its threshold
+at 0.536 to 0.560 V, and spent one or two transients coming back. It now starts at 0.55 V, and eight
+samples gave the same offsets to 1 uV with 17 % less CPU.
+
+The CI run at bb10fc2 took 57 minutes and about 420 CPU-minutes of benches (sensitivity 94, offset
+25). The checkerboard, rows and ripple benches take 278 of them, and about half of their time points
+come from the 50 ps step limit and half from the edges; their accesses are those that their rows
+name. A leaner word-line shifter, which takes device evaluations out of every macro access, is the
+next cut.

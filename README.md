@@ -84,7 +84,7 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 310bd2a (`signoff
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit bb10fc2 (`signoff
 run` on signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by layout/sense_strip.py and
 simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
 whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
@@ -93,15 +93,15 @@ run's table as signoff printed it.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.80 to 25.36 mV | every corner | extracted strip | sensitivity |
+| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.62 to 25.57 mV | every corner | extracted strip | sensitivity |
 | offset_sigma | at most 5 mV | 1.79 mV sigma | tt, 40 samples | schematic latch | offset |
 | offset_uncompensated (stretch) | ratio at least 2.5 | 3.73 mV sigma, ratio 2.09 (not met) | tt, 40 samples | schematic latch | offset |
 | access_time | at most 5 ns | 4.57 ns | sf_cold | extracted strip | access |
 | checkerboard_typical | 0 bits | 0 bits, 8 runs | tt | macro, extracted strip | checkerboard |
-| corner_rows | 0 bits | 0 bits, 10 runs, under the worst output skew | every corner | macro, extracted strip | rows |
+| corner_rows | 0 bits | 0 bits, 10 runs, under the bounded output skew | every corner | macro, extracted strip | rows |
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
-| retention_one | at least 0.85 V | 1.014 V | fs_hot | macro, extracted strip | retention |
-| retention_zero | at most 0.2 V | 0.067 V | fs_hot | macro, extracted strip | retention |
+| retention_one | at least 0.85 V | 0.991 V | fs_hot | macro, extracted strip | retention |
+| retention_zero | at most 0.2 V | 0.037 V | sf_cold | macro, extracted strip | retention |
 | read_power | at most 150 uW | 271.6 uW (missed, pending) | tt | macro, extracted strip | power |
 | model_signal | at most 10 % | 6.07 % | fs_hot | model against the transistors | model |
 | model_margin | at least 40 mV | 103.7 mV (the zero) | fs_hot | model | model |
@@ -115,21 +115,24 @@ The project's own rows:
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| sensitivity_signal_low, _high | 24 to 26 mV | 24.80 to 25.36 mV | fs_hot, ff_hot | sensitivity |
+| sensitivity_signal_low, _high | 24 to 26 mV | 24.62 to 25.57 mV | ff_hot | sensitivity |
 | ripple_at_pins | at least 60 mV | 270.2 mV | fs_hot | ripple |
-| held_one_signal | at least 100 mV | 86.2 mV under the worst output skew (missed, pending) | fs_hot | retention |
-| held_zero_signal | at least 60 mV | 80.6 mV under the worst output skew | fs_hot | retention |
+| held_one_signal | at least 100 mV | 127.6 mV under the bounded output skew | fs_hot | retention |
+| held_zero_signal | at least 60 mV | 95.7 mV under the bounded output skew | fs_hot | retention |
 | startup_lines_low | at most 0.3 V | 0.026 V | sf_cold | startup |
+| sequencer_output_spread | at most 0.25 ns | 0.152 ns (slow library) | | flow |
 | strip_25mv (strip.toml) | 0 errors | 0, no mismatch | every corner | sensitivity |
 | strip_tie_distance (strip.toml) | at most 20 um | 10.66 um | | rules |
 | strip_wide_spacing (strip.toml) | 0 | 0 | | rules |
 
 The routed sequencer's outputs switch 0.24 to 0.71 ns after their clock edges, inside the 0.2 to
-0.8 ns window of its constraints. The rows and retention benches apply the worst skew of that
-window at every corner (the word lines, eq, oc, the footer bias, csel and the write lines 0.6 ns
-after the others), and the checkerboard, ripple and power benches keep every line 0.2 ns after its
-edge. Under the skew the held one falls from 130.1 to 86.2 mV at fs_hot, since charge sharing before
-sense shrinks from 2.0 to 1.4 ns (design notes, held one signal under the output skew).
+0.8 ns window of its constraints, and within 0.152 ns of each other at the slow library and 0.066 ns
+at the fast one, against the 0.25 ns that the constraints allow at one library corner. The rows and
+retention benches apply that bound at every corner (the word lines, eq, oc, the footer bias, csel
+and the write lines 0.25 ns after the others), and the checkerboard, ripple and power benches keep
+every line 0.2 ns after its edge. Under the skew the held one is 127.6 mV at fs_hot, against 130.1 mV
+with the lines aligned and 86.2 mV under the whole window's 0.6 ns (design notes, held one signal
+under the output skew).
 
 The model bench prints, at every corner, the model's and the transistors' signal after the hold (the
 model within 3.8 to 6.1 %), C_S of 16.4 to 19.8 fF, C_B of 53 to 61 fF, the stored fraction of a
@@ -218,33 +221,35 @@ make picture            # doc/sense_strip.png from that GDS
 ## CPU time
 
 Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run at
-310bd2a, taken from each run folder's times (a run's wall time with every core busy, which is close
-to its CPU time). One aligned macro access costs about 30 s of one thread at tt on that machine.
+bb10fc2, taken from each run folder's times (a run's wall time with every core busy, which is close
+to its CPU time). One aligned macro access costs about 32 s of one thread at tt on that machine.
 
 | Bench | Runs | Accesses a run | CPU each | CPU in all |
 |---|---|---|---|---|
-| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two) | 32 to 62 s | 150 min |
-| checkerboard, tt | 8 | 32 | 15.7 to 16.4 min | 128 min |
-| rows, 5 corners, 2 patterns, worst output skew | 10 | 16 | 7.0 to 10.2 min | 89 min |
-| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 7.9 to 9.1 min | 42 min |
-| offset, secant search in both modes, 40 samples | 40 | 7 to 10 transients of 15 ns | 38 to 74 s | 34 min |
-| retention, 5 corners, worst output skew | 5 | 2 and a 5 us hold | 2.2 to 2.5 min | 12 min |
-| power, tt | 1 | 8 | 4.3 min | 4.3 min |
-| model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 35 to 43 s | 3.1 min |
-| startup, 5 corners | 5 | none | 16 to 20 s | 1.4 min |
-| access, one group, 5 corners | 5 | 3 | 19 to 22 s | 1.7 min |
-| flow, routed sequencer (2 cores) | 1 | none | 68 s | 1.1 min (wall) |
-| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 4 s | 0.1 min |
+| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two; the first two at steps of up to 100 ps) | 22 to 40 s | 94 min |
+| checkerboard, tt | 8 | 32 | 16.8 to 18.5 min | 140 min |
+| rows, 5 corners, 2 patterns, bounded output skew | 10 | 16 | 7.7 to 10.2 min | 94 min |
+| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 7.8 to 9.4 min | 44 min |
+| offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 26 to 52 s | 25 min |
+| retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 2.3 to 2.5 min | 12 min |
+| power, tt | 1 | 8 | 3.8 min | 3.8 min |
+| model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 37 to 42 s | 3.3 min |
+| startup, 5 corners | 5 | none | 17 to 20 s | 1.5 min |
+| access, one group, 5 corners | 5 | 3 | 15 to 21 s | 1.4 min |
+| flow, routed sequencer (2 cores) | 1 | none | 69 s | 1.2 min (wall) |
+| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 4 to 5 s | 0.1 min |
 | planted faults (startup, model and logic rows again) | 3 | as their benches | | 1.6 min (wall) |
 
-The benches took about 470 CPU-minutes, and the spec stage of `signoff run` on signoff/kappa.toml
-took 3649 s, so the whole run took 64 minutes on 8 cores, over the 60 minutes that CI must keep
-to. The same work without the skew took 357.5 CPU-minutes and 51 minutes at cde9bc3, and every bench
-that did not change ran about 35 % slower in this run (checkerboard 16 against 11 minutes a run), so
-part of the rise is the machine. The skew in the rows and retention benches adds about 35
-CPU-minutes, and the model, the flow and the new fault about 6. The cut that is planned is the
-sensitivity bench's third pass, which a calibration that lands within 1 mV in the second pass makes
-unnecessary (a third of its CPU time), together with a leaner word-line shifter.
+The benches took about 420 CPU-minutes, and `signoff run` on both configurations took 3386 s wall
+and 425.6 CPU-minutes. With the build (12 s) and the unit tests (8 s) the whole run took 57 minutes
+on 8 cores, within the 60 minutes that CI must keep to but above the 50 that leave room for a slower
+machine of the same kind. The run before (310bd2a) took 64 minutes: the sensitivity bench's two
+calibration passes now take steps of up to 100 ps while the counted pass keeps 20 ps (150 to 94
+CPU-minutes, with the machine's speed in it), and the uncompensated offset search starts near its
+own threshold (34 to 25 CPU-minutes, the same offsets). The macro benches (checkerboard, rows,
+ripple) are 278 of the 420 CPU-minutes; about half of their time points come from the 50 ps step
+limit and half from the edges. The cut that is planned next is a leaner word-line shifter, which
+takes device evaluations out of every macro access.
 
 ## Layout of the repository
 
