@@ -414,13 +414,15 @@ points for the 32.4 ns of a calibration pass), so its time goes with the simulat
 two passes only set the cell levels of the third, which is the counted one. They now take steps of
 up to 100 ps: at nominal tt their signals moved by under 0.1 mV, and the counted pass, which keeps
 20 ps, landed within 0.15 mV of 25 mV (``signoff sim`` with and without the change, same deck
-otherwise). A landing within 1 mV in two passes was tried first: a first transient to the first
-word line takes each line's compensated level, the second reads the cells a typical setting away
-from their lines, and the counted pass corrects along each access's slope. It landed within 0.69 mV
-in 20 samples over the five corners, against 0.15 mV for three passes, because the two latches of a
-neighbouring pair differ in coupling by a few millivolts, so a slope from a pair misses a cell's own
-slope by up to 12 %. With the own rows at 24 and 26 mV that was too close, and it saved 5 s a sample
-more than the coarse passes.
+otherwise). Over the 200 runs of the CI run at bb10fc2 the counted signal spanned 24.62 to 25.57 mV
+(ff_hot), against 24.80 to 25.36 mV with 20 ps calibration passes in the CI run at 310bd2a. A
+landing within 1 mV in two passes was tried first: a first transient to the first word line takes
+each line's compensated level, the second reads the cells a typical setting away from their lines,
+and the counted pass corrects along each access's slope. It landed within 0.69 mV in 20 samples over
+the five corners, against 0.22 mV for three passes at 20 ps in six samples, because the two latches
+of a neighbouring pair differ in coupling by a few millivolts, so a slope from a pair misses a
+cell's own slope by up to 12 %. With the own rows at 24 and 26 mV that was too close, and it saved 5
+s a sample more than the coarse passes.
 
 The offset bench's uncompensated search started at 0.48 V, about 25 mV of signal from its threshold
 at 0.536 to 0.560 V, and spent one or two transients coming back. It now starts at 0.55 V, and eight
