@@ -3,6 +3,7 @@ import os
 import re
 import sys
 
+CORNERS = ("slow", "fast")
 CONSTRAINTS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "constraint.sdc")
 
 
@@ -39,7 +40,7 @@ def read_timing(path):
             worst[section] = float(fields[1])
         elif len(fields) >= 5 and fields[1] == "(output)":
             outputs.setdefault(section, {})[fields[0]] = float(fields[4])
-    for corner in ("slow", "fast"):
+    for corner in CORNERS:
         for delay in ("max", "min"):
             if (corner, delay) not in worst or not outputs.get((corner, delay)):
                 fail(f"no {corner} {delay} slack in {path}")
@@ -58,18 +59,18 @@ def read_violations(path):
 
 def main(timing_log, route_log):
     worst, outputs = read_timing(timing_log)
-    setup = min(worst[corner, "max"] for corner in ("slow", "fast"))
-    hold = min(worst[corner, "min"] for corner in ("slow", "fast"))
+    setup = min(worst[corner, "max"] for corner in CORNERS)
+    hold = min(worst[corner, "min"] for corner in CORNERS)
 
     # Output max paths end output_late after the edge and min paths output_early before it.
     output_early, output_late = output_window()
     late = {corner: max(output_late - slack for slack in outputs[corner, "max"].values())
-            for corner in ("slow", "fast")}
+            for corner in CORNERS}
     early = {corner: min(output_early + slack for slack in outputs[corner, "min"].values())
-             for corner in ("slow", "fast")}
+             for corner in CORNERS}
     # The spread at one corner: its latest max path (late derate) against its earliest min path
     # (early derate).
-    spread = max(late[corner] - early[corner] for corner in ("slow", "fast"))
+    spread = max(late[corner] - early[corner] for corner in CORNERS)
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
