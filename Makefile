@@ -44,8 +44,8 @@ $(COSIM): $(RTL)
 	cp rtl/sequencer_cosim.sv build/cosim/sequencer_cosim.v
 	cd build/cosim && ngspice $(VLNGGEN) sequencer_cosim.v $(CURDIR)/rtl/sequencer.sv </dev/null
 	@test -s $@
-	@grep -o 'array_out\|control_out' build/cosim/sequencer_cosim_obj_dir/outputs.h | tr '\n' ' ' \
-	    | grep -qx 'array_out control_out ' || { echo "cosim: unexpected output order" >&2; exit 1; }
+	@grep -o 'wl_out\|switch_out\|strip_out\|control_out' build/cosim/sequencer_cosim_obj_dir/outputs.h | tr '\n' ' ' \
+	    | grep -qx 'control_out wl_out strip_out switch_out ' || { rm -f $@; echo "cosim: unexpected output order" >&2; exit 1; }
 
 # LAYOUT
 KLAYOUT ?= klayout

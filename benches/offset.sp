@@ -5,12 +5,26 @@
 .param unc=0 vcell=0.5
 
 * ROW 0, READ WITHOUT COLUMN SELECT
-vwl0 wl0_source 0 pulse(0 {vdd} 10.25n 50p 50p 5.95n 20n)
+vwl0 wl0_source 0 pulse(0 {vdd} 8.25n 50p 50p 7.95n 20n)
 rwl0 wl0_source wl_in0 50
-xrow0 wl_in0 wl0 vdd vpp vss row_drive
+xrow0 wl_in0 row_b0 vdd vpp vss row_drive
+xdriver0 row_b0 fx eq_line wl0 vpp vss subword_driver
+xwire_wl0 wl0 vss cparasitic C=2f
 rtie_wl2 wl2 vss 1
 rtie_wl4 wl4 vss 1
 rtie_wl5 wl5 vss 1
+rtie_wl1 wl1 vss 1
+rtie_wl3 wl3 vss 1
+rtie_wl6 wl6 vss 1
+rtie_wl7 wl7 vss 1
+rtie_wl8 wl8 vss 1
+rtie_wl9 wl9 vss 1
+rtie_wl10 wl10 vss 1
+rtie_wl11 wl11 vss 1
+rtie_wl12 wl12 vss 1
+rtie_wl13 wl13 vss 1
+rtie_wl14 wl14 vss 1
+rtie_wl15 wl15 vss 1
 rcsel0 csel_in0 vss 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50
@@ -26,7 +40,7 @@ rdwl_blb dwl_blb_source dwl_blb_in 50
 .include benches/group_phases.spice
 .include benches/group_drive.spice
 
-* COLUMNS, LATCHES AND THEIR MUX
+* COLUMNS, LATCHES, EQUALIZERS AND CHARGE RETURN
 * The group is laid out flat here, so that the latch under test is instantiated by this deck.
 xcolumn0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl_bl dwl_blb vss cell_column
 xcolumn1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl_bl dwl_blb vss cell_column
@@ -40,7 +54,7 @@ xequalizer0 eq_line bl0 blb0 san0 sap0 vbl vss bitline_eq
 xequalizer1 eq_line bl1 blb1 san1 sap1 vbl vss bitline_eq
 xequalizer2 eq_line bl2 blb2 san2 sap2 vbl vss bitline_eq
 xequalizer3 eq_line bl3 blb3 san3 sap3 vbl vss bitline_eq
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 csel0 csel1 csel2 csel3 write_enable wd0 strobe data_out vdd vss column_mux
+xreturn vbl eq_line sepb vdd vss charge_return
 
 
 .ic v(xcolumn0.s0)={vcell}
@@ -92,7 +106,7 @@ while mode lt modes
     let pair = v(bl0) - v(blb0)
     meas tran before_wl find pair at=10.2n
     meas tran before_sense find pair at=12.25n
-    meas tran at_sep find pair at=14.25n
+    meas tran at_sep find pair at=13.25n
     meas tran decided find pair at=14.9n
     meas tran bl_compensated find v(bl0) at=10.2n
     meas tran vbl_level find v(vbl) at=10.2n

@@ -1,9 +1,9 @@
 * retention: a one and a zero restored by a read, held 5 us with the word line low, then read again
 * Row 0 starts with a weak one in column 0 and a weak zero in column 1 of group 0. The read at 404 ns
 * restores them, the word line falls at 420.85 ns, and the levels are taken 5 us later, before the
-* second read. The clock runs only through reset and the two reads, with the sequencer idle and
-* equalize on in between. The first read waits 400 ns after power-up, so that vbl has settled from
-* the operating point, in which the sequencer outputs are still low.
+* second read. Group 1 stays idle through both reads, and its cells on row 0 start at vdd and vss, so
+* their levels after the hold show what the reads of group 0 cost them. The clock runs only through
+* reset and the two reads, with the sequencer idle and equalize on in between.
 .model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
 * Worst skew of the routed outputs at one library corner: some lines 0.25 ns after the others
 .param output_skew=1
@@ -55,7 +55,7 @@ vclk clk_source 0 pwl(0 0
 + )
 
 * REQUESTS
-* Reads of row 0, column 0, accepted at 404 ns and at 5424 ns.
+* Reads of row 0, group 0, accepted at 404 ns and at 5424 ns.
 venable enable_source 0 pwl(0 0 403.5n 0 403.55n {vdd} 405n {vdd} 405.05n 0 5423.5n 0 5423.55n {vdd} 5425n {vdd} 5425.05n 0)
 renable enable_source enable 50
 rwrite write vss 50
@@ -74,10 +74,12 @@ runcompensated uncompensated vss 50
 .include benches/macro_fixture.spice
 
 .ic v(xmacro.xgroup0.xcolumn0.s0)={0.75*vdd} v(xmacro.xgroup0.xcolumn1.s0)={0.25*vdd}
++ v(xmacro.xgroup1.xcolumn0.s0)={vdd} v(xmacro.xgroup1.xcolumn1.s0)=0
 
 .control
-save v(xmacro.xgroup0.xcolumn0.s0) v(xmacro.xgroup0.xcolumn1.s0) v(data_out0) v(xmacro.vbl) v(vdd)
-save v(xmacro.xgroup0.bl0) v(xmacro.xgroup0.blb0) v(xmacro.xgroup0.bl1) v(xmacro.xgroup0.blb1) v(xmacro.wl0) v(xmacro.fg)
+save v(xmacro.xgroup0.xcolumn0.s0) v(xmacro.xgroup0.xcolumn1.s0) v(data_out0) v(data_out1) v(xmacro.vbl) v(vdd)
+save v(xmacro.xgroup1.xcolumn0.s0) v(xmacro.xgroup1.xcolumn1.s0)
+save v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl1) v(xmacro.blb1) v(xmacro.xgroup0.wl0) v(xmacro.fg0)
 tran 50p 5446n 0 2n
 meas tran one_restored find v(xmacro.xgroup0.xcolumn0.s0) at=420n
 meas tran zero_restored find v(xmacro.xgroup0.xcolumn1.s0) at=420n
@@ -85,25 +87,29 @@ meas tran one_v find v(xmacro.xgroup0.xcolumn0.s0) at=5420.85n
 meas tran zero_v find v(xmacro.xgroup0.xcolumn1.s0) at=5420.85n
 meas tran first_read find v(data_out0) at=422n
 meas tran second_read find v(data_out0) at=5442n
-meas tran bl_compensated find v(xmacro.xgroup0.bl0) at=413.8n
+meas tran first_zero find v(data_out1) at=422n
+meas tran second_zero find v(data_out1) at=5442n
+meas tran idle_one_v find v(xmacro.xgroup1.xcolumn0.s0) at=5420.85n
+meas tran idle_zero_v find v(xmacro.xgroup1.xcolumn1.s0) at=5420.85n
+meas tran bl_compensated find v(xmacro.bl0) at=413.8n
 meas tran vbl_level find v(xmacro.vbl) at=413.8n
 let half = v(vdd)[0]/2
-let read_errors = (first_read lt half) + (second_read lt half)
+let read_errors = (first_read lt half) + (second_read lt half) + (first_zero gt half) + (second_zero gt half)
 let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
-print one_v zero_v one_restored zero_restored read_errors bl_minus_vbl_mv
+print one_v zero_v one_restored zero_restored read_errors bl_minus_vbl_mv idle_one_v idle_zero_v
 
 * SIGNALS OF THE SECOND READ
 * The second read starts 5020 ns after the first, so its word line rises after 5434.85 ns and its
 * footer line after 5436.25 ns. The signal is the change in pair difference between the two, and
 * a zero's negative change is printed with its sign reversed.
-let one_pair = v(xmacro.xgroup0.bl0) - v(xmacro.xgroup0.blb0)
-let zero_pair = v(xmacro.xgroup0.bl1) - v(xmacro.xgroup0.blb1)
+let one_pair = v(xmacro.bl0) - v(xmacro.blb0)
+let zero_pair = v(xmacro.bl1) - v(xmacro.blb1)
 meas tran one_before_wl find one_pair at=5434.2n
 meas tran one_before_sense find one_pair at=5436.2n
 meas tran zero_before_wl find zero_pair at=5434.2n
 meas tran zero_before_sense find zero_pair at=5436.2n
-meas tran one_bl find v(xmacro.xgroup0.bl0) at=5434.2n
-meas tran zero_bl find v(xmacro.xgroup0.bl1) at=5434.2n
+meas tran one_bl find v(xmacro.bl0) at=5434.2n
+meas tran zero_bl find v(xmacro.bl1) at=5434.2n
 meas tran vbl_second find v(xmacro.vbl) at=5434.2n
 let one_signal_mv = (one_before_sense - one_before_wl)*1000
 let zero_signal_mv = (zero_before_wl - zero_before_sense)*1000

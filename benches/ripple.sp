@@ -38,23 +38,14 @@ raddr0 addr0_source addr0 50
 vuncompensated uncompensated_source 0 0
 runcompensated uncompensated_source uncompensated 50
 
-vdata data_source 0 pwl(0 {vdd*pattern}
-+ 5n {vdd*pattern} 5.05n {vdd*(1-pattern)}
-+ 27n {vdd*(1-pattern)} 27.05n {vdd*pattern}
-+ 49n {vdd*pattern} 49.05n {vdd*(1-pattern)}
-+ 93n {vdd*(1-pattern)} 93.05n {vdd*pattern}
-+ 115n {vdd*pattern} 115.05n {vdd*(1-pattern)}
-+ 137n {vdd*(1-pattern)} 137.05n {vdd*pattern}
-+ 181n {vdd*pattern} 181.05n {vdd*(1-pattern)}
-+ 203n {vdd*(1-pattern)} 203.05n {vdd*pattern}
-+ 225n {vdd*pattern} 225.05n {vdd*(1-pattern)}
-+ 269n {vdd*(1-pattern)} 269.05n {vdd*pattern}
-+ 291n {vdd*pattern} 291.05n {vdd*(1-pattern)}
-+ 313n {vdd*(1-pattern)} 313.05n {vdd*pattern})
-rdata3 data_source din3 50
-rdata2 data_source din2 50
-rdata1 data_source din1 50
-rdata0 data_source din0 50
+* Write data is the parity of row and column. Bits 0 and 2 of a word lie on even columns and bits 1 and 3
+* on odd ones, and the row parity changes with the row address every four accesses.
+vdata_even data_even 0 pulse({vdd*pattern} {vdd*(1-pattern)} 71n 50p 50p 87.95n 176n)
+vdata_odd data_odd 0 pulse({vdd*(1-pattern)} {vdd*pattern} 71n 50p 50p 87.95n 176n)
+rdata3 data_odd din3 50
+rdata2 data_even din2 50
+rdata1 data_odd din1 50
+rdata0 data_even din0 50
 
 * pattern as a node, so the control block can read it
 vpattern pattern_level 0 {pattern}
@@ -63,8 +54,8 @@ vpattern pattern_level 0 {pattern}
 
 .control
 save v(vdd) v(vss) v(pattern_level) v(data_out0) v(data_out1) v(data_out2) v(data_out3) v(xmacro.vbl)
-+ v(xmacro.xgroup0.bl0) v(xmacro.xgroup0.blb0) v(xmacro.xgroup0.bl1) v(xmacro.xgroup0.blb1)
-+ v(xmacro.xgroup0.bl2) v(xmacro.xgroup0.blb2) v(xmacro.xgroup0.bl3) v(xmacro.xgroup0.blb3)
++ v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl1) v(xmacro.blb1) v(xmacro.bl2) v(xmacro.blb2) v(xmacro.bl3) v(xmacro.blb3) v(xmacro.bl4) v(xmacro.blb4) v(xmacro.bl5) v(xmacro.blb5) v(xmacro.bl6) v(xmacro.blb6) v(xmacro.bl7) v(xmacro.blb7)
++ v(xmacro.bl8) v(xmacro.blb8) v(xmacro.bl9) v(xmacro.blb9) v(xmacro.bl10) v(xmacro.blb10) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14) v(xmacro.bl15) v(xmacro.blb15)
 tran 50p 356n
 
 * RIPPLE AT THE MACRO PINS

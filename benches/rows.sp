@@ -30,24 +30,14 @@ raddr0 addr0_source addr0 50
 vuncompensated uncompensated_source 0 0
 runcompensated uncompensated_source uncompensated 50
 
-* Write data is the parity of row and column, so all four groups take the same bit.
-vdata data_source 0 pwl(0 {vdd*pattern}
-+ 5n {vdd*pattern} 5.05n {vdd*(1-pattern)}
-+ 25n {vdd*(1-pattern)} 25.05n {vdd*pattern}
-+ 45n {vdd*pattern} 45.05n {vdd*(1-pattern)}
-+ 85n {vdd*(1-pattern)} 85.05n {vdd*pattern}
-+ 105n {vdd*pattern} 105.05n {vdd*(1-pattern)}
-+ 125n {vdd*(1-pattern)} 125.05n {vdd*pattern}
-+ 165n {vdd*pattern} 165.05n {vdd*(1-pattern)}
-+ 185n {vdd*(1-pattern)} 185.05n {vdd*pattern}
-+ 205n {vdd*pattern} 205.05n {vdd*(1-pattern)}
-+ 245n {vdd*(1-pattern)} 245.05n {vdd*pattern}
-+ 265n {vdd*pattern} 265.05n {vdd*(1-pattern)}
-+ 285n {vdd*(1-pattern)} 285.05n {vdd*pattern})
-rdata3 data_source din3 50
-rdata2 data_source din2 50
-rdata1 data_source din1 50
-rdata0 data_source din0 50
+* Write data is the parity of row and column. Bits 0 and 2 of a word lie on even columns and bits 1 and 3
+* on odd ones, and the row parity changes with the row address every four accesses.
+vdata_even data_even 0 pulse({vdd*pattern} {vdd*(1-pattern)} 65n 50p 50p 79.95n 160n)
+vdata_odd data_odd 0 pulse({vdd*(1-pattern)} {vdd*pattern} 65n 50p 50p 79.95n 160n)
+rdata3 data_odd din3 50
+rdata2 data_even din2 50
+rdata1 data_odd din1 50
+rdata0 data_even din0 50
 
 * pattern as a node, so the control block can read it
 vpattern pattern_level 0 {pattern}
@@ -56,8 +46,8 @@ vpattern pattern_level 0 {pattern}
 
 .control
 save v(vdd) v(pattern_level) v(data_out0) v(data_out1) v(data_out2) v(data_out3) v(xmacro.vbl)
-+ v(xmacro.xgroup0.bl0) v(xmacro.xgroup0.blb0) v(xmacro.xgroup0.bl1) v(xmacro.xgroup0.blb1)
-+ v(xmacro.xgroup0.bl2) v(xmacro.xgroup0.blb2) v(xmacro.xgroup0.bl3) v(xmacro.xgroup0.blb3)
++ v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl1) v(xmacro.blb1) v(xmacro.bl2) v(xmacro.blb2) v(xmacro.bl3) v(xmacro.blb3) v(xmacro.bl4) v(xmacro.blb4) v(xmacro.bl5) v(xmacro.blb5) v(xmacro.bl6) v(xmacro.blb6) v(xmacro.bl7) v(xmacro.blb7)
++ v(xmacro.bl8) v(xmacro.blb8) v(xmacro.bl9) v(xmacro.blb9) v(xmacro.bl10) v(xmacro.blb10) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14) v(xmacro.bl15) v(xmacro.blb15)
 tran 50p 324n
 
 let vdd = v(vdd)[0]

@@ -10,14 +10,26 @@
 .param c0_r4=0 c1_r4=0 c2_r4=0 c3_r4=0 c0_r5=0 c1_r5=0 c2_r5=0 c3_r5=0
 
 * ROWS 4 AND 5
-vwl4 wl4_source 0 pwl(0 0 10.25n 0 10.3n {vdd} 16.25n {vdd} 16.3n 0)
+vwl4 wl4_source 0 pwl(0 0 8.25n 0 8.3n {vdd} 16.25n {vdd} 16.3n 0)
 rwl4 wl4_source wl_in4 50
-vwl5 wl5_source 0 pwl(0 0 30.25n 0 30.3n {vdd} 36.25n {vdd} 36.3n 0)
+vwl5 wl5_source 0 pwl(0 0 28.25n 0 28.3n {vdd} 36.25n {vdd} 36.3n 0)
 rwl5 wl5_source wl_in5 50
-xrow4 wl_in4 wl4 vdd vpp vss row_drive
-xrow5 wl_in5 wl5 vdd vpp vss row_drive
-rtie_wl0 wl0 vss 1
-rtie_wl2 wl2 vss 1
+xrow4 wl_in4 row_b4 vdd vpp vss row_drive
+xrow5 wl_in5 row_b5 vdd vpp vss row_drive
+rrow_b0 row_b0 vpp 1
+rrow_b1 row_b1 vpp 1
+rrow_b2 row_b2 vpp 1
+rrow_b3 row_b3 vpp 1
+rrow_b6 row_b6 vpp 1
+rrow_b7 row_b7 vpp 1
+rrow_b8 row_b8 vpp 1
+rrow_b9 row_b9 vpp 1
+rrow_b10 row_b10 vpp 1
+rrow_b11 row_b11 vpp 1
+rrow_b12 row_b12 vpp 1
+rrow_b13 row_b13 vpp 1
+rrow_b14 row_b14 vpp 1
+rrow_b15 row_b15 vpp 1
 rcsel0 csel_in0 vss 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50
@@ -37,8 +49,9 @@ rdwl_blb dwl_blb_source dwl_blb_in 50
 .include benches/group_drive.spice
 
 * GROUP
-xgroup wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl_bl dwl_blb
-+ eq_line iso oc fg sepb vbl csel0 csel1 csel2 csel3 write_enable wd0 strobe data_out vdd vdd vss kappa_group
+xgroup row_b0 row_b1 row_b2 row_b3 row_b4 row_b5 row_b6 row_b7 row_b8 row_b9 row_b10 row_b11 row_b12
++ row_b13 row_b14 row_b15 fx eq_line iso oc dwl_bl dwl_blb fg sepb vbl bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
++ vdd vdd vpp vss kappa_group
 .include spice/kappa_group.spice
 .include spice/sense_strip.spice
 
@@ -48,8 +61,8 @@ xgroup wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl
 + v(xgroup.xcolumn2.s5)={c2_r5} v(xgroup.xcolumn3.s5)={c3_r5}
 
 .control
-save v(xgroup.bl0) v(xgroup.blb0) v(xgroup.bl1) v(xgroup.blb1) v(xgroup.bl2) v(xgroup.blb2)
-+ v(xgroup.bl3) v(xgroup.blb3) v(vbl) v(vdd)
+save v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2)
++ v(bl3) v(blb3) v(vbl) v(vdd)
 let target = 0.025
 let sign = vector(8)
 let slot = 0
@@ -139,9 +152,9 @@ while slot lt 8
   let t_sense = 20n*access + 12.25n
   let t_done = 20n*access + 15.9n
   let t_end = 20n*access + 18n
-  meas tran bl_done find v(xgroup.bl$&column) at=$&t_done
-  meas tran blb_done find v(xgroup.blb$&column) at=$&t_done
-  let split = abs(v(xgroup.bl$&column) - v(xgroup.blb$&column))
+  meas tran bl_done find v(bl$&column) at=$&t_done
+  meas tran blb_done find v(blb$&column) at=$&t_done
+  let split = abs(v(bl$&column) - v(blb$&column))
   let t_split = 20n*access + 18n
   meas tran t_split when split=$&half_vdd rise=1 from=$&t_sense to=$&t_end
   if signal[slot]*(bl_done - blb_done) le 0

@@ -29,22 +29,32 @@ Block diagram
                           |    sequencer     |   SystemVerilog, routed in the kit's stock flow
                           +--------+---------+
                                    |  kit buffers
-            +----------------------+--------------------------+
-            |                      |                          |
-     +------v------+        +------v-------+           +------v------+
-     | 21 x        |  wl,   | footer_driver|  fg       | vbl_divider |  vbl
-     | wl_shifter  |  dwl,  +------+-------+           +------+------+
-     | (vdd->vpp)  |  eq,          |                          |
-     +------+------+  iso, oc      |                          |
-            |                      |                          |
-     +------v----------------------v--------------------------v------+
-     |  group 0 .. 3:  4 x cell_column (16 cells + 2 dummy cells)    |
-     |                 sense_strip (4 x comp_latch, 4 x bitline_eq)  |
-     |                 column_mux (4:1, write driver, output latch)  |---> data_out[3:0]
-     +---------------------------------------------------------------+
+            +----------------------+----------------------------------+
+            |                                                         |
+     +------v--------+                                +---------------v----------------+
+     | 16 x row_line |  row_b[15:0], active low       | group_lines, one a group:      |
+     | wl_shifter,   |  to all four groups            | 6 x wl_shifter (eq, iso, oc,   |
+     | row_driver    |                                | fx, dwl_bl, dwl_blb),          |
+     +------+--------+                                | footer_driver, sepb, csel      |
+            |                                         +---------------+----------------+
+            |                                                         |
+     +------v---------------------------------------------------------v------+
+     |  group 0 .. 3:  16 x subword_driver (local word lines from fx)        |
+     |                 4 x cell_column (16 cells + 2 dummy cells)           |
+     |                 sense_strip (4 x comp_latch, 4 x bitline_eq)          |
+     |                 charge_return                     vbl_divider -> vbl  |
+     +------+----------------------------------------------------------------+
+            |  column i of every group
+     +------v-----------------------------------+
+     | 4 x column_mux (csel[g] selects group g, |---> data_out[3:0]
+     | write driver, output latch)              |
+     +------------------------------------------+
 
-The macro reads and restores a whole row of 16 columns in every access, and data bit g comes from
-column group g. Group activation, which opens only the addressed group, is not built yet.
+An access opens only the addressed group. The global row line selects row r in every group, and
+the sub-word driver of the addressed group passes its fx line to the local word line. That group
+compensates, senses and restores, while the other three hold their idle state (eq and iso on, oc
+off, fg at vss, sepb high, dummy word lines on, every local word line low). Data bit i of the word
+is column i of the addressed group, so a write writes all four columns of the group.
 
 Pins
 ----
@@ -160,31 +170,34 @@ after it. Each line changes on one clock edge only.
      - oc on, footer line to its bias level (compensation)
    * - 8
      - rising
-     - oc off, footer line to vss, both dummy word lines off
+     - oc off, footer line to vss, both dummy word lines off, global row line on
    * - 9
      - falling
      - iso on
    * - 10
      - rising
-     - word line and the reference line's dummy on
+     - fx on, so the local word line rises, and the reference line's dummy on
    * - 12
      - rising
      - footer line to vdd (sense)
+   * - 13
+     - falling
+     - sep on
    * - 14
      - rising
-     - sep and csel on, write_enable on in a write
+     - csel on, write_enable on in a write
    * - 15
      - falling
      - strobe on in a read
    * - 16
      - rising
-     - word line off, both dummy word lines on, write_enable off
+     - fx and the global row line off, both dummy word lines on, write_enable off
    * - 17
      - falling
-     - strobe off
+     - sep and strobe off
    * - 18
      - rising
-     - sense, sep and csel off
+     - sense and csel off
    * - 19
      - falling
      - eq on
@@ -199,8 +212,10 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
     iso       ------\___________/-----------------------
     oc        ________/-------\_________________________
     fg        ________/=======\_______/-----------\_____
-    wl        ____________________/-----------\_________
-    sep, csel ____________________________/-------\_____
+    row_b     ----------------\_______________/---------
+    fx, wl    ____________________/-----------\_________
+    sep       __________________________/-------\_______
+    csel      ____________________________/-------\_____
     strobe    ______________________________/---\_______
     data_out  xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx====valid====
 
@@ -209,8 +224,8 @@ edge, without the sequencer's output delay.
 
 The routed sequencer bounds every output between 0.2 and 0.8 ns after its clock edge, and the
 outputs of one library corner within 0.25 ns of each other. The rows and retention benches apply
-that bound at every corner: the word lines, eq, oc, the footer bias, csel, write_enable and the
-write data switch 0.25 ns later than sense, sep, iso, strobe and the dummy word lines. That shortens
+that bound at every corner: the global row lines, fx, eq, oc, the footer bias, csel, write_enable
+and the write data switch 0.25 ns later than sense, sep, iso, strobe and the dummy word lines. That shortens
 the charge sharing before sense to 1.75 ns, the gap between oc off and iso on to 0.75 ns, and the
 gap between csel and strobe to 0.75 ns.
 

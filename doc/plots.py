@@ -19,8 +19,8 @@ PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ENERGY_ITEM = re.compile(r"^(\w+)_(vdd|vpp)_pj$")
 
 # ACCESS BENCH NODES
-WORD_LINES = {"zero": "wl2", "one": "wl4"}
-BITLINES = ["xgroup.bl0", "xgroup.blb0", "vbl"]
+WORD_LINES = {"zero": "xgroup.wl2", "one": "xgroup.wl4"}
+BITLINES = ["bl0", "blb0", "vbl"]
 LATCH_NODES = ["xgroup.xstrip.san0", "xgroup.xstrip.sap0"]
 OUTPUT_NODES = ["strobe", "data_out"]
 SUPPLIES = ["vdd", "vpp"]

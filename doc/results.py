@@ -27,21 +27,25 @@ def read_table(path):
     return rows
 
 
-def list_table(rows):
-    shown = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
+def list_table(header, rows):
+    """An RST list-table of a header and rows, each a list of cell texts."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines.append("   * - " + "\n     - ".join(shown))
-    for row in rows:
-        lines.append("   * - " + "\n     - ".join(row[name] or " " for name in shown))
+    for row in [header] + rows:
+        lines.append("   * - " + "\n     - ".join(row))
     return lines
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def run_arguments(description, out_name):
+    """The run folder, the run's name and the output file of a script that writes a doc/ table."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("run", help="signoff run folder, for example build/signoff/kappa")
     parser.add_argument("--name", required=True, help="the run's name in the datasheet, for example 'CI run at 1a2b3c4'")
-    parser.add_argument("--out", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "results.rst"))
-    arguments = parser.parse_args()
+    parser.add_argument("--out", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), out_name))
+    return parser.parse_args()
+
+
+def main():
+    arguments = run_arguments(__doc__, "results.rst")
 
     table = os.path.join(arguments.run, "spec", "table.md")
     rows = read_table(table)
@@ -49,7 +53,8 @@ def main():
             "", f"Every figure below comes from the {arguments.name}. Worst is the worst value over the",
             "corners and samples of the row, Where names its corner, and Status says whether it was met on",
             "the schematic, on the extracted strip or by the model.", ""]
-    text += list_table(rows)
+    shown = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
+    text += list_table(shown, [[row[name] or " " for name in shown] for row in rows])
     with open(arguments.out, "w") as handle:
         handle.write("\n".join(text) + "\n")
     print(f"doc/results.py: {len(rows)} rows from {table} into {arguments.out}")

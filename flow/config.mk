@@ -24,6 +24,7 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export CTS_BUF_LIST = sg13g2_buf_16
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export POST_CTS_TCL = $(FLOW_DIR)/clock_leaves.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -6,8 +6,9 @@ create_clock -name clk -period $clk_period [get_ports clk]
 
 # PORT LOADS AND DRIVERS
 set data_inputs [get_ports {enable write address[*] data_in[*] uncompensated}]
-set falling_outputs [get_ports {eq iso strobe}]
-set rising_outputs [get_ports {wl[*] dwl_bl dwl_blb oc bias sense sep csel[*] write_enable write_data[*] ready}]
+set falling_outputs [get_ports {eq[*] iso[*] sep[*] strobe}]
+set rising_outputs [get_ports {wl[*] fx[*] oc[*] bias[*] dwl_bl[*] dwl_blb[*] sense[*] csel[*] write_enable
+    write_data[*] ready}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # Each output drives one sg13g2_buf_1 in the macro (2.1 to 2.4 fF) through a short wire.
@@ -32,8 +33,8 @@ set_output_delay -clock clk -clock_fall -min [expr -$output_early] $falling_outp
 
 # SKEW
 # At one library corner, as on one die, every output switches within output_spread of every other,
-# each from its own edge. The macro's corner benches delay the word lines, eq, oc, bias, csel and
-# the write lines by this much against the other lines. SDC has no command for the spread between
+# each from its own edge. The macro's corner benches delay the global row lines, fx, eq, oc, bias, csel
+# and the write lines by this much against the other lines. SDC has no command for the spread between
 # unrelated outputs, so flow/figures.py takes it from the routed arrival times at each corner.
 set output_spread 0.25
 

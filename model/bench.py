@@ -73,22 +73,22 @@ def main():
     figures = {}
 
     # GROUP READ
-    lines = ["v(xgroup.bl0)", "v(xgroup.blb0)", "v(xgroup.bl1)", "v(xgroup.blb1)",
-             "v(xgroup.bl2)", "v(xgroup.blb2)", "v(xgroup.bl3)", "v(xgroup.blb3)"]
+    lines = ["v(bl0)", "v(blb0)", "v(bl1)", "v(blb1)",
+             "v(bl2)", "v(blb2)", "v(bl3)", "v(blb3)"]
     cells = [f"v(xgroup.xcolumn{column}.s4)" for column in range(4)]
     group = waveforms.read_table(simulate("group", "group.txt"), lines + cells)
 
     def signal(column, start):
-        return waveforms.pair_signal(group, f"v(xgroup.bl{column})", f"v(xgroup.blb{column})",
+        return waveforms.pair_signal(group, f"v(bl{column})", f"v(blb{column})",
                                      start + BEFORE_WORD_LINE, start + BEFORE_SENSE)
 
     def relative_level(column, start):
         time = start + BEFORE_WORD_LINE
-        return waveforms.value_at(group, cells[column], time) - waveforms.value_at(group, f"v(xgroup.bl{column})", time)
+        return waveforms.value_at(group, cells[column], time) - waveforms.value_at(group, f"v(bl{column})", time)
 
     k, coupling = equations.transfer_fit(relative_level(2, 0.0), signal(2, 0.0), relative_level(3, 0.0), signal(3, 0.0))
-    one_ref = waveforms.value_at(group, "v(xgroup.bl0)", SECOND_ACCESS + BEFORE_WORD_LINE)
-    zero_ref = waveforms.value_at(group, "v(xgroup.bl1)", SECOND_ACCESS + BEFORE_WORD_LINE)
+    one_ref = waveforms.value_at(group, "v(bl0)", SECOND_ACCESS + BEFORE_WORD_LINE)
+    zero_ref = waveforms.value_at(group, "v(bl1)", SECOND_ACCESS + BEFORE_WORD_LINE)
     one_transistor = signal(0, SECOND_ACCESS)
     zero_transistor = -signal(1, SECOND_ACCESS)
 

@@ -13,6 +13,18 @@ rtie_wl0 wl0 vss 1
 rtie_wl2 wl2 vss 1
 rtie_wl4 wl4 vss 1
 rtie_wl5 wl5 vss 1
+rtie_wl1 wl1 vss 1
+rtie_wl3 wl3 vss 1
+rtie_wl6 wl6 vss 1
+rtie_wl7 wl7 vss 1
+rtie_wl8 wl8 vss 1
+rtie_wl9 wl9 vss 1
+rtie_wl10 wl10 vss 1
+rtie_wl11 wl11 vss 1
+rtie_wl12 wl12 vss 1
+rtie_wl13 wl13 vss 1
+rtie_wl14 wl14 vss 1
+rtie_wl15 wl15 vss 1
 rcsel0 csel_in0 vss 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50
@@ -30,7 +42,7 @@ xequalizer0 eq_line bl0 blb0 san0 sap0 vbl vss bitline_eq
 xequalizer1 eq_line bl1 blb1 san1 sap1 vbl vss bitline_eq
 xequalizer2 eq_line bl2 blb2 san2 sap2 vbl vss bitline_eq
 xequalizer3 eq_line bl3 blb3 san3 sap3 vbl vss bitline_eq
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 csel0 csel1 csel2 csel3 write_enable wd0 strobe data_out vdd vss column_mux
+xreturn vbl eq_line sepb vdd vss charge_return
 
 * THRESHOLD SHIFT
 * A source in series with the gate of the bl driver raises its threshold by threshold_shift on latch

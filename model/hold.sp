@@ -7,7 +7,7 @@ rrow_in row_in vss 50
 xrow row_in wl4 vdd vpp vss wl_shifter
 rdummy_in dummy_in vdd 50
 xdummy dummy_in dummy vdd vpp vss wl_shifter
-xdivider vbl vdd vss vdd vdd vbl_divider
+xdivider vbl vdd vss vbl_divider
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}
 vvss vss 0 0

@@ -5,7 +5,7 @@
 rhigh_line high_line vpp 50
 rlow_line low_line vss 50
 rsepb_line sepb_line vdd 50
-xdivider vbl vdd vss vdd vdd vbl_divider
+xdivider vbl vdd vss vbl_divider
 vvdd vdd 0 {vdd} ac 1
 vvpp vpp 0 {vpp}
 vvss vss 0 0

@@ -7,15 +7,16 @@ module sequencer (
     input  logic [5:0]  address,
     input  logic [3:0]  data_in,
     input  logic        uncompensated,
-    output logic [15:0] wl,
-    output logic        dwl_bl,
-    output logic        dwl_blb,
-    output logic        eq,
-    output logic        iso,
-    output logic        oc,
-    output logic        bias,
-    output logic        sense,
-    output logic        sep,
+    output logic [15:0] wl,             // global row lines
+    output logic [3:0]  fx,             // word-line supply of each group
+    output logic [3:0]  eq,
+    output logic [3:0]  iso,
+    output logic [3:0]  oc,
+    output logic [3:0]  dwl_bl,
+    output logic [3:0]  dwl_blb,
+    output logic [3:0]  bias,
+    output logic [3:0]  sense,
+    output logic [3:0]  sep,
     output logic [3:0]  csel,
     output logic        write_enable,
     output logic [3:0]  write_data,
@@ -28,8 +29,6 @@ module sequencer (
     // CONTROL STATE
     logic       busy;
     logic [3:0] phase;           // rising edges since the accepting one
-    logic [3:0] row;
-    logic [1:0] column;
     logic       write_access;
     logic       compensate;
 
@@ -61,16 +60,22 @@ module sequencer (
     end
 
     // CAPTURED REQUEST
+    logic [15:0] row_select;
+    logic [3:0]  group_select;
+    logic        odd_row;
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            row          <= 4'd0;
-            column       <= 2'd0;
+            row_select   <= 16'd0;
+            group_select <= 4'd0;
+            odd_row      <= 1'b0;
             write_access <= 1'b0;
             compensate   <= 1'b0;
             write_data   <= 4'd0;
         end else if (accept) begin
-            row          <= address[5:2];
-            column       <= address[1:0];
+            row_select   <= 16'd1 << address[5:2];
+            group_select <= 4'd1 << address[1:0];
+            odd_row      <= address[2];
             write_access <= write;
             compensate   <= !uncompensated;
             write_data   <= data_in;
@@ -80,59 +85,78 @@ module sequencer (
     // PHASE DECODE
     // Every window starts at phase 1 or later, so the request registers
     // loaded on the accepting edge are already settled when they are used.
-    logic [15:0] row_select;
-    logic [3:0]  column_select;
-    logic        equalize_window;
-    logic        offset_window;
-    logic        isolate_window;
-    logic        word_window;
-    logic        dummy_window;
-    logic        sense_window;
-    logic        separate_window;
-    logic        column_window;
-    logic        drive_window;
-    logic        strobe_window;
+    logic equalize_window;
+    logic offset_window;
+    logic isolate_window;
+    logic word_window;
+    logic dummy_window;
+    logic sense_window;
+    logic separate_window;
+    logic column_window;
+    logic drive_window;
+    logic strobe_window;
 
     always_comb begin
-        row_select    = 16'd1 << row;
-        column_select = 4'd1 << column;
-
         equalize_window = busy_next && phase_next >= 4'd1 && phase_next <= 4'd8;
         offset_window   = busy_next && compensate && phase_next >= 4'd2 && phase_next <= 4'd3;
         isolate_window  = busy_next && compensate && phase_next >= 4'd1 && phase_next <= 4'd3;
         word_window     = busy_next && phase_next >= 4'd5 && phase_next <= 4'd7;
         dummy_window    = busy_next && phase_next >= 4'd4 && phase_next <= 4'd7;
         sense_window    = busy_next && phase_next >= 4'd6 && phase_next <= 4'd8;
-        separate_window = busy_next && phase_next >= 4'd7 && phase_next <= 4'd8;
+        separate_window = busy_next && phase_next >= 4'd6 && phase_next <= 4'd7;
         column_window   = busy_next && phase_next >= 4'd7 && phase_next <= 4'd8;
         drive_window    = busy_next && write_access && phase_next == 4'd7;
         strobe_window   = busy_next && !write_access && phase_next == 4'd7;
     end
 
+    // GROUP LINES
+    // Only the addressed group leaves the idle state. Both dummy cells stay
+    // on their lines from the end of one access until the end of compensation,
+    // so each holds its line's compensated level. Only the reference line's
+    // dummy rises again with fx.
+    logic [3:0] equalize_group;
+    logic [3:0] isolate_group;
+    logic [3:0] offset_group;
+    logic [3:0] word_group;
+    logic [3:0] dummy_group;
+    logic [3:0] sense_group;
+    logic [3:0] separate_group;
+    logic [3:0] column_group;
+
+    always_comb begin
+        equalize_group = equalize_window ? group_select : 4'd0;
+        isolate_group  = isolate_window ? group_select : 4'd0;
+        offset_group   = offset_window ? group_select : 4'd0;
+        word_group     = word_window ? group_select : 4'd0;
+        dummy_group    = dummy_window ? group_select : 4'd0;
+        sense_group    = sense_window ? group_select : 4'd0;
+        separate_group = separate_window ? group_select : 4'd0;
+        column_group   = column_window ? group_select : 4'd0;
+    end
+
     // RISING-EDGE OUTPUTS
-    // Both dummy cells stay on their lines from the end of one access until
-    // the end of compensation, so each holds its line's compensated level.
-    // Only the reference line's dummy rises again with the word line.
+    // The global row line takes the dummy window, so the row's sub-word
+    // drivers are selected a cycle before fx rises. Both fall together.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            oc      <= 1'b0;
-            bias    <= 1'b0;
-            wl      <= 16'd0;
-            dwl_bl  <= 1'b1;
-            dwl_blb <= 1'b1;
-            sense        <= 1'b0;
-            sep          <= 1'b0;
+            wl           <= 16'd0;
+            fx           <= 4'd0;
+            oc           <= 4'd0;
+            bias         <= 4'd0;
+            dwl_bl       <= 4'hf;
+            dwl_blb      <= 4'hf;
+            sense        <= 4'd0;
             csel         <= 4'd0;
             write_enable <= 1'b0;
         end else begin
-            oc      <= offset_window;
-            bias    <= offset_window;
-            wl      <= word_window ? row_select : 16'd0;
-            dwl_bl  <= !dummy_window || (word_window && row[0]);
-            dwl_blb <= !dummy_window || (word_window && !row[0]);
-            sense        <= sense_window;
-            sep          <= separate_window;
-            csel         <= column_window ? column_select : 4'd0;
+            wl           <= dummy_window ? row_select : 16'd0;
+            fx           <= word_group;
+            oc           <= offset_group;
+            bias         <= offset_group;
+            dwl_bl       <= ~dummy_group | (odd_row ? word_group : 4'd0);
+            dwl_blb      <= ~dummy_group | (odd_row ? 4'd0 : word_group);
+            sense        <= sense_group;
+            csel         <= column_group;
             write_enable <= drive_window;
         end
     end
@@ -140,30 +164,38 @@ module sequencer (
     // FALLING-EDGE OUTPUTS
     // Each is computed a half cycle early in a rising-edge register and only
     // re-timed on the falling edge, so no logic sits in a half-cycle path.
-    logic       eq_early;
-    logic       iso_early;
+    // sep starts the restore at 13 ns, half a cycle after sense and before the
+    // drivers alone have pulled both lines down, and ends at 17 ns, after
+    // the word line has closed on the restored level.
+    logic [3:0] eq_early;
+    logic [3:0] iso_early;
+    logic [3:0] sep_early;
     logic       strobe_early;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            eq_early     <= 1'b1;
-            iso_early    <= 1'b1;
+            eq_early     <= 4'hf;
+            iso_early    <= 4'hf;
+            sep_early    <= 4'd0;
             strobe_early <= 1'b0;
         end else begin
-            eq_early     <= !equalize_window;
-            iso_early    <= !isolate_window;
+            eq_early     <= ~equalize_group;
+            iso_early    <= ~isolate_group;
+            sep_early    <= separate_group;
             strobe_early <= strobe_window;
         end
     end
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            eq     <= 1'b1;
-            iso    <= 1'b1;
+            eq     <= 4'hf;
+            iso    <= 4'hf;
+            sep    <= 4'd0;
             strobe <= 1'b0;
         end else begin
             eq     <= eq_early;
             iso    <= iso_early;
+            sep    <= sep_early;
             strobe <= strobe_early;
         end
     end

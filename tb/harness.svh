@@ -10,14 +10,15 @@
     logic [3:0]  data_in;
     logic        uncompensated;
     logic [15:0] wl;
-    logic        dwl_bl;
-    logic        dwl_blb;
-    logic        eq;
-    logic        iso;
-    logic        oc;
-    logic        bias;
-    logic        sense;
-    logic        sep;
+    logic [3:0]  fx;
+    logic [3:0]  eq;
+    logic [3:0]  iso;
+    logic [3:0]  oc;
+    logic [3:0]  dwl_bl;
+    logic [3:0]  dwl_blb;
+    logic [3:0]  bias;
+    logic [3:0]  sense;
+    logic [3:0]  sep;
     logic [3:0]  csel;
     logic        write_enable;
     logic [3:0]  write_data;
@@ -36,11 +37,12 @@
         .data_in       (data_in),
         .uncompensated (uncompensated),
         .wl            (wl),
-        .dwl_bl        (dwl_bl),
-        .dwl_blb       (dwl_blb),
+        .fx            (fx),
         .eq            (eq),
         .iso           (iso),
         .oc            (oc),
+        .dwl_bl        (dwl_bl),
+        .dwl_blb       (dwl_blb),
         .bias          (bias),
         .sense         (sense),
         .sep           (sep),
@@ -53,6 +55,7 @@
 
     array_model array (
         .wl           (wl),
+        .fx           (fx),
         .dwl_bl       (dwl_bl),
         .dwl_blb      (dwl_blb),
         .eq           (eq),
@@ -66,6 +69,7 @@
 
     timing_checker table_check (
         .wl           (wl),
+        .fx           (fx),
         .dwl_bl       (dwl_bl),
         .dwl_blb      (dwl_blb),
         .eq           (eq),
@@ -157,16 +161,14 @@
 
     // RESET
     // A reset armed at reset_at is asserted by the driver when its time
-    // comes. Every access not yet read back is dropped, and so are the
-    // scoreboard words of its row, as a row open at reset loses its charge.
+    // comes. Every access not yet read back is dropped, and so is its
+    // scoreboard word, as a word open at reset loses its charge.
     real  reset_at      = -1.0;
     logic held_in_reset = 1'b0;
     logic [3:0] held    = 'x;               // last read word on data_out
     int   checked       = 0;
 
     task automatic assert_reset(input string moment);
-        int row;
-
         table_check.stop();
         reset_n       = 1'b0;
         held_in_reset = 1'b1;
@@ -174,9 +176,7 @@
 
         for (int index = checked; index < table_check.access_count; index++) begin
             aborted[index] = 1'b1;
-            row            = table_check.access_row[index];
-            for (int column = 0; column < 4; column++)
-                written[4 * row + column] = 1'b0;
+            written[{table_check.access_row[index], table_check.access_group[index]}] = 1'b0;
         end
         table_check.clear_plan();
         free_edge = 0;
@@ -269,7 +269,7 @@
     // Each access is checked once its last edge has passed, against the
     // scoreboard and against what the array saw.
     int word_lines_before = 0;
-    int columns_before    = 0;
+    int groups_before     = 0;
 
     initial begin : read_back
         forever begin
@@ -279,9 +279,11 @@
             if (!aborted[checked]) begin
                 expect_equal("word lines opened", checked, array.word_line_openings - word_lines_before, 1);
                 expect_equal("row seen by the array", checked, array.last_row, table_check.access_row[checked]);
-                expect_equal("columns selected", checked, array.column_openings - columns_before, 1);
-                expect_equal("column seen by the array", checked, array.last_column,
-                             table_check.access_column[checked]);
+                expect_equal("group opened by the array", checked, array.last_opened_group,
+                             table_check.access_group[checked]);
+                expect_equal("groups selected", checked, array.group_selections - groups_before, 1);
+                expect_equal("group selected by the array", checked, array.last_selected_group,
+                             table_check.access_group[checked]);
 
                 if (read_known[checked]) begin
                     expect_equal("data_out", checked, data_out, read_data[checked]);
@@ -293,7 +295,7 @@
             end
 
             word_lines_before = array.word_line_openings;
-            columns_before    = array.column_openings;
+            groups_before     = array.group_selections;
             checked++;
         end
     end

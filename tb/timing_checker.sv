@@ -3,14 +3,15 @@
 
 module timing_checker (
     input logic [15:0] wl,
-    input logic        dwl_bl,
-    input logic        dwl_blb,
-    input logic        eq,
-    input logic        iso,
-    input logic        oc,
-    input logic        bias,
-    input logic        sense,
-    input logic        sep,
+    input logic [3:0]  fx,
+    input logic [3:0]  dwl_bl,
+    input logic [3:0]  dwl_blb,
+    input logic [3:0]  eq,
+    input logic [3:0]  iso,
+    input logic [3:0]  oc,
+    input logic [3:0]  bias,
+    input logic [3:0]  sense,
+    input logic [3:0]  sep,
     input logic [3:0]  csel,
     input logic        write_enable,
     input logic [3:0]  write_data,
@@ -18,33 +19,38 @@ module timing_checker (
     input logic        ready
 );
 
-    localparam int FIELDS       = 14;
+    localparam int FIELDS       = 15;
     localparam int MAX_ACCESSES = 4096;
     localparam int MAX_PRINTED  = 40;
 
     localparam int WL           = 0;
-    localparam int DWL_BL       = 1;
-    localparam int DWL_BLB      = 2;
-    localparam int EQ           = 3;
-    localparam int ISO          = 4;
-    localparam int OC           = 5;
-    localparam int BIAS         = 6;
-    localparam int SENSE        = 7;
-    localparam int SEP          = 8;
-    localparam int CSEL         = 9;
-    localparam int WRITE_ENABLE = 10;
-    localparam int WRITE_DATA   = 11;
-    localparam int STROBE       = 12;
-    localparam int READY        = 13;
+    localparam int FX           = 1;
+    localparam int DWL_BL       = 2;
+    localparam int DWL_BLB      = 3;
+    localparam int EQ           = 4;
+    localparam int ISO          = 5;
+    localparam int OC           = 6;
+    localparam int BIAS         = 7;
+    localparam int SENSE        = 8;
+    localparam int SEP          = 9;
+    localparam int CSEL         = 10;
+    localparam int WRITE_ENABLE = 11;
+    localparam int WRITE_DATA   = 12;
+    localparam int STROBE       = 13;
+    localparam int READY        = 14;
 
     int checks   = 0;
     int failures = 0;
     int printed  = 0;
 
     // OUTPUT FIELDS
+    // A per-group line is one field of four bits, so a change of an idle
+    // group's line is a change of the field and fails unless it is exactly
+    // an expected edge of the addressed group.
     function automatic string field_name(input int field);
         case (field)
             WL:           return "wl";
+            FX:           return "fx";
             DWL_BL:       return "dwl_bl";
             DWL_BLB:      return "dwl_blb";
             EQ:           return "eq";
@@ -64,14 +70,15 @@ module timing_checker (
     function automatic logic [15:0] observed(input int field);
         case (field)
             WL:           return wl;
-            DWL_BL:       return {15'd0, dwl_bl};
-            DWL_BLB:      return {15'd0, dwl_blb};
-            EQ:           return {15'd0, eq};
-            ISO:          return {15'd0, iso};
-            OC:           return {15'd0, oc};
-            BIAS:         return {15'd0, bias};
-            SENSE:        return {15'd0, sense};
-            SEP:          return {15'd0, sep};
+            FX:           return {12'd0, fx};
+            DWL_BL:       return {12'd0, dwl_bl};
+            DWL_BLB:      return {12'd0, dwl_blb};
+            EQ:           return {12'd0, eq};
+            ISO:          return {12'd0, iso};
+            OC:           return {12'd0, oc};
+            BIAS:         return {12'd0, bias};
+            SENSE:        return {12'd0, sense};
+            SEP:          return {12'd0, sep};
             CSEL:         return {12'd0, csel};
             WRITE_ENABLE: return {15'd0, write_enable};
             WRITE_DATA:   return {12'd0, write_data};
@@ -83,8 +90,9 @@ module timing_checker (
     // Reset levels, write_data included
     function automatic logic [15:0] idle_level(input int field);
         case (field)
-            DWL_BL, DWL_BLB, EQ, ISO, READY: return 16'd1;
-            default:                         return 16'd0;
+            DWL_BL, DWL_BLB, EQ, ISO: return 16'hf;
+            READY:                    return 16'd1;
+            default:                  return 16'd0;
         endcase
     endfunction
 
@@ -104,12 +112,12 @@ module timing_checker (
     int          access_start         [MAX_ACCESSES];
     logic        access_write         [MAX_ACCESSES];
     logic [3:0]  access_row           [MAX_ACCESSES];
-    logic [1:0]  access_column        [MAX_ACCESSES];
+    logic [1:0]  access_group         [MAX_ACCESSES];
     logic [3:0]  access_data          [MAX_ACCESSES];
     logic        access_uncompensated [MAX_ACCESSES];
 
     task automatic plan(input int start, input logic write_access, input logic [3:0] row,
-                        input logic [1:0] column, input logic [3:0] data,
+                        input logic [1:0] group, input logic [3:0] data,
                         input logic uncompensated_access);
         if (access_count == MAX_ACCESSES)
             $fatal(1, "timing checker: more than %0d accesses planned", MAX_ACCESSES);
@@ -118,7 +126,7 @@ module timing_checker (
         access_start[access_count]         = start;
         access_write[access_count]         = write_access;
         access_row[access_count]           = row;
-        access_column[access_count]        = column;
+        access_group[access_count]         = group;
         access_data[access_count]          = data;
         access_uncompensated[access_count] = uncompensated_access;
         access_count++;
@@ -133,13 +141,22 @@ module timing_checker (
         return offset >= on && offset < off;
     endfunction
 
+    // Lines of the four groups, the addressed one at level and the others at idle
+    function automatic logic [15:0] in_group(input int field, input logic [1:0] group, input logic level);
+        logic [15:0] lines;
+        lines        = idle_level(field);
+        lines[group] = level;
+        return lines;
+    endfunction
+
     // EXPECTED LEVELS
     // Level settled after the edges at t ns
     function automatic logic [15:0] expected(input int field, input int t);
-        int   index;
-        int   offset;
-        logic compensated;
-        logic odd;
+        int         index;
+        int         offset;
+        logic       compensated;
+        logic       odd;
+        logic [1:0] group;
 
         index = access_count - 1;
         while (index >= plan_from && access_start[index] > t)
@@ -152,19 +169,21 @@ module timing_checker (
         offset      = t - access_start[index];
         compensated = !access_uncompensated[index];
         odd         = access_row[index][0];
+        group       = access_group[index];
         if (offset >= 20)
             return idle_level(field);
 
         case (field)
-            WL:           return between(offset, 10, 16) ? 16'd1 << access_row[index] : 16'd0;
-            DWL_BL:       return !between(offset, 8, 16) || (odd && between(offset, 10, 16));
-            DWL_BLB:      return !between(offset, 8, 16) || (!odd && between(offset, 10, 16));
-            EQ:           return !between(offset, 3, 19);
-            ISO:          return !(compensated && between(offset, 3, 9));
-            OC, BIAS:     return compensated && between(offset, 4, 8);
-            SENSE:        return between(offset, 12, 18);
-            SEP:          return between(offset, 14, 18);
-            CSEL:         return between(offset, 14, 18) ? 16'd1 << access_column[index] : 16'd0;
+            WL:           return between(offset, 8, 16) ? 16'd1 << access_row[index] : 16'd0;
+            FX:           return in_group(field, group, between(offset, 10, 16));
+            DWL_BL:       return in_group(field, group, !between(offset, 8, 16) || (odd && between(offset, 10, 16)));
+            DWL_BLB:      return in_group(field, group, !between(offset, 8, 16) || (!odd && between(offset, 10, 16)));
+            EQ:           return in_group(field, group, !between(offset, 3, 19));
+            ISO:          return in_group(field, group, !(compensated && between(offset, 3, 9)));
+            OC, BIAS:     return in_group(field, group, compensated && between(offset, 4, 8));
+            SENSE:        return in_group(field, group, between(offset, 12, 18));
+            SEP:          return in_group(field, group, between(offset, 13, 17));
+            CSEL:         return in_group(field, group, between(offset, 14, 18));
             WRITE_ENABLE: return access_write[index] && between(offset, 14, 16);
             STROBE:       return !access_write[index] && between(offset, 15, 17);
             default:      return !between(offset, 0, 18);
@@ -193,6 +212,7 @@ module timing_checker (
     endtask
 
     always @(wl)           note(WL);
+    always @(fx)           note(FX);
     always @(dwl_bl)       note(DWL_BL);
     always @(dwl_blb)      note(DWL_BLB);
     always @(eq)           note(EQ);

@@ -383,11 +383,11 @@ C {lab_pin.sym} 8180 -530 0 1 {name=l380 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8180 -500 0 1 {name=l381 sig_type=std_logic lab=vdd}
 T {twice the nmos for even edges} 8290 -510 0 0 0.2 0.2 {}
 T {DATA LINE WIRING} 9000 -1280 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cpara.sym} 9060 -1200 0 0 {name=CDL model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 9060 -1200 0 0 {name=CDL model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 9060 -1230 0 1 {name=l385 sig_type=std_logic lab=dl}
 C {lab_pin.sym} 9060 -1170 0 1 {name=l386 sig_type=std_logic lab=vss}
-T {estimated data line wire along the four columns} 9190 -1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 9960 -1200 0 0 {name=CDLB model=cparasitic C=10f spiceprefix=X}
+T {estimated data line wire across the four groups, about 60 um of Metal2 at 0.2 fF/um; the column switches add their own junctions} 9190 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 9960 -1200 0 0 {name=CDLB model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 9960 -1230 0 1 {name=l389 sig_type=std_logic lab=dlb}
 C {lab_pin.sym} 9960 -1170 0 1 {name=l390 sig_type=std_logic lab=vss}
 T {as CDL} 10090 -1210 0 0 0.2 0.2 {}

@@ -15,19 +15,26 @@ timing, every row of the specification with its figure and the main curves.
                         |    sequencer     |   SystemVerilog, in ngspice through d_cosim
                         +--------+---------+
                                  |  kit buffers
-          +----------------------+--------------------------+
-          |                      |                          |
-   +------v------+        +------v-------+           +------v------+
-   | 21 x        |  wl,   | footer_driver|  fg       | vbl_divider |  vbl
-   | wl_shifter  |  dwl,  +------+-------+           +------+------+
-   | (vdd->vpp)  |  eq,          |                          |
-   +------+------+  iso, oc      |                          |
-          |                      |                          |
-   +------v----------------------v--------------------------v------+
-   |  group 0 .. 3:  4 x cell_column (16 cells + 2 dummy cells)    |
-   |                 sense_strip (4 x comp_latch, 4 x bitline_eq)  |
-   |                 column_mux (4:1, write driver, output latch)  |---> data_out[3:0]
-   +---------------------------------------------------------------+
+          +----------------------+----------------------------------+
+          |                                                         |
+   +------v--------+                                +---------------v----------------+
+   | 16 x row_line |  row_b[15:0], active low       | group_lines, one a group:      |
+   | wl_shifter,   |  to all four groups            | 6 x wl_shifter (eq, iso, oc,   |
+   | row_driver    |                                | fx, dwl_bl, dwl_blb),          |
+   +------+--------+                                | footer_driver, sepb, csel      |
+          |                                         +---------------+----------------+
+          |                                                         |
+   +------v---------------------------------------------------------v------+
+   |  group 0 .. 3:  16 x subword_driver (local word lines from fx)        |
+   |                 4 x cell_column (16 cells + 2 dummy cells)           |
+   |                 sense_strip (4 x comp_latch, 4 x bitline_eq)          |
+   |                 charge_return                     vbl_divider -> vbl  |
+   +------+----------------------------------------------------------------+
+          |  column i of every group
+   +------v-----------------------------------+
+   | 4 x column_mux (csel[g] selects group g, |---> data_out[3:0]
+   | write driver, output latch)              |
+   +------------------------------------------+
 ```
 
 ## Sensing
@@ -55,7 +62,7 @@ vbl_divider, filled from vdd during sep and emptied into vbl during equalize, re
 | reset_n | input | vdd | asynchronous reset, all lines idle |
 | enable | input | vdd | starts an access at the next rising edge where ready is high |
 | write | input | vdd | 1 writes data_in, 0 reads; registered on the accepting edge |
-| address[5:0] | input | vdd | row[3:0] and column[1:0]; registered on the accepting edge |
+| address[5:0] | input | vdd | row[3:0] and group[1:0]; registered on the accepting edge |
 | data_in[3:0] | input | vdd | write data; registered on the accepting edge |
 | uncompensated | input | vdd | 1 holds iso on and skips compensation; registered on the accepting edge |
 | data_out[3:0] | output | vdd | read data, held until the next read |
@@ -69,15 +76,16 @@ change right after the edge that accepts the access. Each line changes on one cl
 | 0 | rising | access accepted, request registered |
 | 3 | falling | eq off, iso off |
 | 4 | rising | oc on, footer line to its bias level (compensation) |
-| 8 | rising | oc off, footer line to vss, both dummy word lines off |
+| 8 | rising | oc off, footer line to vss, both dummy word lines off, global row line on |
 | 9 | falling | iso on |
-| 10 | rising | word line and the reference line's dummy on |
+| 10 | rising | fx on, so the local word line rises, and the reference line's dummy on |
 | 12 | rising | footer line to vdd (sense) |
-| 14 | rising | sep and csel on, write_enable on in a write |
+| 13 | falling | sep on |
+| 14 | rising | csel on, write_enable on in a write |
 | 15 | falling | strobe on in a read |
-| 16 | rising | word line off, both dummy word lines on, write_enable off |
-| 17 | falling | strobe off |
-| 18 | rising | sense, sep and csel off |
+| 16 | rising | fx and the global row line off, both dummy word lines on, write_enable off |
+| 17 | falling | sep and strobe off |
+| 18 | rising | sense and csel off |
 | 19 | falling | eq on |
 
 With uncompensated high, iso stays on, oc stays off and the footer line stays at vss from 4 to 8 ns.
