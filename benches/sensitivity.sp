@@ -2,9 +2,9 @@
 * Even row 4 and odd row 5 are read in every pass, so every latch sees both polarities, one with its
 * cell on bl and the other with its cell on blb. Pass 1 reads them at known levels, pass 2 at levels
 * set for +25 mV and -25 mV of pair difference between the word-line edge and sense, and pass 3 at
-* levels corrected along each cell's own slope. Only pass 3 is counted. Passes 1 and 2 only set the
-* levels of pass 3, so they take steps of up to 100 ps instead of 20 ps: that moves their signals by
-* under 0.1 mV and lands pass 3 within 0.15 mV of 25 mV (nominal tt), and pass 3 keeps the 20 ps.
+* levels corrected along each cell's own slope. Only pass 3 is counted. Pass 1 only gives the slopes
+* and takes steps of up to 100 ps. Pass 2 keeps the 20 ps of pass 3, because pass 3 starts from its
+* readings: at 100 ps the second access read up to 1 mV away from the same levels at 20 ps (sf_cold).
 .param unc=0
 * cell levels of rows 4 and 5, set by the control block before each pass
 .param c0_r4=0 c1_r4=0 c2_r4=0 c3_r4=0 c0_r5=0 c1_r5=0 c2_r5=0 c3_r5=0
@@ -111,7 +111,7 @@ while slot lt 8
 end
 source $ROOT/benches/cell_levels.ngs
 reset
-tran 100p 32.4n
+tran 20p 32.4n
 source $ROOT/benches/pair_signal.ngs
 
 * PASS 3

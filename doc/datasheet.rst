@@ -93,7 +93,7 @@ Pins
    * - address[5:0]
      - input
      - vdd
-     - row[3:0] and column[1:0]
+     - row[3:0] and group[1:0]
    * - data_in[3:0]
      - input
      - vdd
@@ -145,6 +145,12 @@ Operating conditions
 The signed-off corners are tt (1.2 V, 27 C, vpp 2.4 V), ss_cold (1.08 V, -40 C, vpp 2.3 V, slow
 passives), ff_hot (1.32 V, 105 C, vpp 2.5 V, fast passives), sf_cold (1.08 V, -40 C, vpp 2.5 V) and
 fs_hot (1.08 V, 105 C, vpp 2.3 V).
+
+After power-up, reset_n must stay low for at least 3.5 us once both supplies are up. vbl comes from
+a high-resistance divider, and every bitline starts at vss, so vbl takes up to 3.2 us (ss_cold) to
+come within 10 mV of vdd/2 (the retention bench with its accesses removed and without the settled
+start, ``signoff sim`` at every corner on a copy of the tree that became commit 6003ebf). The
+benches start from that settled state.
 
 Timing
 ------
@@ -255,7 +261,7 @@ block simulations in the same run (model/bench.py):
 - the failure probability of a read from the smaller signal over the combined offset and noise.
 
 The model is held to the transistors on the signal after the hold (model_signal) and to a 40 mV
-margin (model_margin) at every corner. The model bench of the CI run at bb10fc2 gave the figures
+margin (model_margin) at every corner. The model bench of the CI run at 6003ebf gave the figures
 below, with the sense strip extracted and the stored fraction from the schematic latch. The
 transistor signal is read on the group itself after the same hold.
 
@@ -274,66 +280,67 @@ transistor signal is read on the group itself after the same hold.
      - Noise (uV, estimate)
      - log10 P(fail)
    * - tt
-     - 169 / 170
-     - 132.1 / 137.6
-     - 3.976
+     - 179.5 / 181.3
+     - 112.3 / 116.3
+     - 3.519
      - 18.11
-     - 56.3
-     - 0.2574
-     - 0.5772
-     - 1.649 / 4.124
+     - 58.29
+     - 0.2665
+     - 0.5414
+     - 1.789 / 4.384
      - 502.4
-     - -1278
+     - -795
    * - ss_cold
-     - 143.9 / 142.6
-     - 128.3 / 133.7
-     - 4.067
+     - 139 / 139.2
+     - 114.3 / 118.1
+     - 3.188
      - 19.85
-     - 60.67
-     - 0.2647
-     - 0.05341
-     - 3.692 / 4.188
+     - 68.22
+     - 0.2658
+     - 0.3206
+     - 2.649 / 4.6
      - 433.9
-     - -260.5
+     - -395.8
    * - ff_hot
-     - 188.9 / 188.5
-     - 116.2 / 120.8
-     - 3.815
+     - 199.4 / 198.6
+     - 99.91 / 104.5
+     - 4.393
      - 16.38
-     - 53.28
-     - 0.2418
-     - 0.6612
-     - 1.322 / 4.01
-     - 634.4
-     - -1367
+     - 54.91
+     - 0.2461
+     - 0.6266
+     - 1.456 / 4.178
+     - 635
+     - -861.2
    * - sf_cold
-     - 145.2 / 145.2
-     - 120.4 / 125.8
-     - 4.307
+     - 147.6 / 148.8
+     - 110.1 / 113.6
+     - 3.098
      - 18.11
-     - 57.61
-     - 0.2489
-     - 0.187
-     - 3.171 / 4.058
+     - 61.83
+     - 0.2581
+     - 0.4661
+     - 2.082 / 4.444
      - 440.6
-     - -309.2
+     - -583.5
    * - fs_hot
-     - 134.4 / 133.4
-     - 103.7 / 110.4
-     - 6.072
+     - 150 / 150.2
+     - 91.68 / 95.72
+     - 4.215
      - 18.12
-     - 57.42
-     - 0.2427
-     - 0.5492
-     - 1.758 / 3.946
-     - 611.1
-     - -675.7
+     - 63.03
+     - 0.2559
+     - 0.477
+     - 2.04 / 4.47
+     - 611.8
+     - -404.5
 
-The compensated offset at tt (1.65 mV) and the uncompensated one (4.12 mV) sit near the offset
-bench's 1.79 and 3.73 mV. At ss_cold and sf_cold the pair stores only 5 and 19 % of a threshold
-difference, so compensation gains little there, although every row is met. The failure
-probability is so small because the smallest signal (104 mV) is more than 50 times the combined sigma
-of offset and noise. doc/model_sweep.rst gives the same figures over supply and temperature at tt.
+The compensated offset at tt (1.79 mV) sits near the offset bench's 1.84 mV, and the model's
+uncompensated offset (4.38 mV) above the bench's 3.34 mV. With the footer line settled early, the
+pair stores 32 % of a threshold difference at ss_cold and 47 % at sf_cold, against 5 and 19 % before
+group activation. The failure probability is so small because the smallest signal (92 mV) is many
+times the combined sigma of offset and noise. doc/model_sweep.rst gives the same figures over supply
+and temperature at tt, from a run before group activation.
 
 Results
 -------
@@ -343,9 +350,11 @@ Results
 signoff prints "on the schematic" for every row of this configuration, which judges a transistor-level
 macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
 layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
-with estimated wire loads. One row is missed and stays pending: read_power (271.6 uW against
-150 uW, after six recorded attempts). Group activation, which opens only the addressed group, is
-the planned fix.
+with estimated wire loads. read_power is met (120.5 uW at tt). The own row shifter_energy is missed
+(0.076 pJ against 0.05 pJ) and stays pending with its attempts. One sample at sf_cold missed the own
+rows on the applied sensitivity signal (23.97 and 26.05 mV) in this run; the bench's second
+calibration pass now takes the counted pass's 20 ps steps, and the README gives the figures of the
+changed bench.
 
 Figures
 -------
@@ -353,7 +362,7 @@ Figures
 .. figure:: offset_histogram.png
 
    Input-referred offset of the compensated and the uncompensated latch, 40 mismatch samples at tt,
-   schematic latch (offset bench of the CI run at bb10fc2).
+   schematic latch (offset bench of the CI run at 6003ebf).
 
 .. figure:: model_signal.png
 
@@ -362,11 +371,11 @@ Figures
 
 .. figure:: read_waveforms.png
 
-   One read at tt, re-simulated from the access bench's deck of the CI run at bb10fc2 (extracted strip).
+   One read at tt, re-simulated from the access bench's deck of the CI run at 6003ebf (extracted strip).
 
 .. figure:: power_breakdown.png
 
-   Energy of one read at tt by block and supply (power bench of the CI run at bb10fc2, extracted strip).
+   Energy of one read at tt by supply pin (power bench of the CI run at 6003ebf, extracted strip).
 
 .. figure:: sense_strip.png
 

@@ -433,3 +433,210 @@ The CI run at bb10fc2 took 57 minutes and about 420 CPU-minutes of benches (sens
 come from the 50 ps step limit and half from the edges; their accesses are those that their rows
 name. A leaner word-line shifter, which takes device evaluations out of every macro access, is the
 next cut.
+
+Read power under group activation
+---------------------------------
+
+Group activation opens the addressed group alone: the global row line selects a row in every
+group, but only the addressed group's fx line reaches its local word line through the sub-word
+driver, and only that group compensates, senses and restores. Every group has its own eq, iso, oc,
+fx and dummy word lines, footer line, sepb and charge return. All figures are from the power bench
+at tt, which reads rows 0 to 7 in groups 0 to 3 in turn.
+
+- Attempt 1 under group activation, with the 13-transistor shifter and the footer driver of the
+  whole-row read: 171.3 uW (3.43 pJ an access). The shifters' own energy was 0.82 pJ and the footer
+  driver 0.68 pJ.
+- Attempt 2, the 7-transistor shifter below: 150.5 uW.
+- Attempt 3, the footer driver with its replica off fg, the per-group charge returns and the
+  divider three times longer: 120.6 uW (2.41 pJ). The power bench now averages four reads, one in
+  each group, and gave 119.8 uW. The CI run at 6003ebf gave 120.5 uW, and read_power left
+  signoff/pending.
+
+Lean word-line shifter
+----------------------
+
+The shifter's own energy, what it draws from vpp over a rise and a fall less its load's C times
+vpp squared, was 0.12 pJ at any load. The new cell has 7 transistors: a source-driven pull-down
+(gate at vdd, source on the input) replaces the input inverter, a PMOS gated by the input limits
+the pull-up that the other pull-down must beat, and C1 sits between the input and the latch node
+that it holds low at power-up. It takes 0.076 pJ a cycle into 1 fF at tt (shifter bench), against
+the 0.05 pJ of its own row, which stays pending. What was tried, all at tt on the shifter bench:
+
+- A plain cross-coupled latch of 6 to 8 transistors took 0.12 to 0.16 pJ and did not switch at
+  ss_cold or sf_cold, where the hv NMOS with vdd on its gate gives about 35 uA/um against 140 to
+  170 uA/um from the hv PMOS with vpp on its gate.
+- A pre-driver stage (8 to 9 transistors) took 70 to 90 fJ: its own gate charge and crowbar
+  current cost more than it saves.
+- Limiters on both latch sides (10 transistors) took 0.056 pJ without C1, too little for three
+  more devices.
+- The kick capacitor from vpp to the output stage's gate, as in the old cell, cost about 18 fJ,
+  and the planted slip lifted the output by only 0.15 to 0.36 V. Between the input and the latch
+  node it costs 6 to 12 fJ, and the slip drives every line to 2.2 V.
+- With C1's series-resistor terminal on the latch node, the start-up bench stopped at sf_cold
+  with "timestep too small" during the flip as vdd ramped. The terminal now sits on the input.
+
+The output inverter alone takes about 26 fJ into 1 fF with ideal edges on its gate, because it
+must drive 20 fF within 0.5 ns at fs_hot, and a latch without a static path adds about 30 fJ. The
+0.05 pJ of the plan's budget is not reached with these devices and that edge. The old C1 (1.1 um
+square) also broke the MIM width and area rules; the new one is 1.15 um square.
+
+Word lines at power-up
+----------------------
+
+The global row lines are active low, so at power-up, with vpp before vdd, every row would be
+selected while the shifters hold their outputs low. The first sub-word drivers then left every
+local word line floating, and the start-up bench found them at up to 0.13 V. A row_driver inverter
+after each row shifter holds every row line at vpp, and every local line low through its NMOS,
+from the start of the vpp ramp: the local lines then stay below 0.11 V at every corner.
+
+The fx lines still rise to 0.40 to 0.55 V during a 10 ns vpp ramp, coupled from the row lines and
+the n-well through the 16 sub-word PMOS, before the fx shifter's pull-down has gate drive. fx
+only feeds those PMOS sources, whose gates are at vpp by then, so no local line follows. The
+start-up bench prints fx_max_v beside the word lines' figure.
+
+Sequencer under group activation
+--------------------------------
+
+- Verilator orders the generated model's ports by storage width and keeps the declared order only
+  within one width, so the four output vectors came out as control_out, wl_out, strip_out and
+  switch_out. The cosim rule checks that order in outputs.h, and the SPICE hookup lists the
+  outputs in it.
+- The sequencer grew from about 51 to 92 flip-flops, and the clock tree from 8 to 16 leaves. The
+  flow builds every tree buffer from the root's type, and sixteen buf_16 leaves took setup to
+  -0.004 ns on eq and iso at the slow library. flow/clock_leaves.tcl resizes the leaves to buf_8
+  after clock-tree synthesis (+0.042 ns). The root still drives 16 leaves against the library's
+  fanout limit of 8, which the flow's finish report lists and no row checks.
+- The testbench's array model let a strip sense at the instant its word line opened, so a late fx
+  still read back. It now requires the row to open before sense.
+
+Footer line settling
+--------------------
+
+The replica diode (32u/0.5u) of the footer driver sat on fg. fg is now driven through a switch
+gated by sense: the replica, sized for the four footers of a group, joins fg during compensation
+and idle and is cut off at sense, so vdd never charges its gate. A kick capacitor on the replica
+node lands fg on its bias level at the bias edge. At tt fg settles within 0.31 ns, and the driver
+takes 0.17 pJ an access (access bench). At the cold corners the level is higher than the kick,
+and the replica current finishes the rise in 1.1 to 1.4 ns.
+
+- A switch gated by bias left the replica node at -0.27 V after the kick's falling edge, so the
+  first access landed differently from the later ones.
+- A MOS capacitor on the replica node only slowed the tail (0.36 ns grew to 0.76 to 2.5 ns at tt).
+- A replica held between accesses by a drain switch lost its level to fg at the bias edge.
+
+The drivers' stored share of their threshold difference stays near 53 % (offset-table drivers
+group: 1.05 mV offset, 2.07 mV stored, against 1.18 and 2.10 mV before). With a fixed 5 mV step on
+one driver, the stored share reaches 0.78 at 9.5 ns at tt and falls to 0.57 by 10.2 ns while iso
+closes, which looks like charge sharing between the inner nodes and the bitlines inside
+comp_latch and the drawn strip. That step, not the footer driver, now stands between the circuit
+and the stretch ratio of 2.5. A 1.6 times larger compensation current raised the tt share to 0.68,
+but took the ff_hot bitlines 255 mV below vbl, and was not kept.
+
+``make offset-table`` on this step (20 samples a group at tt, schematic latch, seeds 1 to 20), in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Offset sigma
+     - Stored sigma
+   * - drivers
+     - 1.10
+     - 2.00
+   * - iso switches
+     - 0.53
+     - 0.55
+   * - oc switches
+     - 0.53
+     - 0.53
+   * - equalizer
+     - 0.03
+     - 0.03
+   * - restore pair
+     - 0.88
+     - 0.02
+   * - header and footer
+     - 0.00
+     - 0.00
+   * - cells and dummy cells
+     - 0.31
+     - 0.30
+
+The groups add up to 1.63 mV (root sum of squares). The drivers' stored sigma is 51 % of their 3.9
+mV threshold difference, and the restore pair's group stays under 1 mV with the slower restore.
+
+Restore earlier and gently
+--------------------------
+
+sep now rises at 13 ns on a falling edge and ends at 17 ns, and sepb falls through about 36 kOhm
+of rhigh, so the headers open over about 1 ns. A tristate kit buffer, enabled while sep is low,
+lifts sepb at once when sep ends. The split at sep at tt is 153 mV and no longer falls after it
+(231 mV dropping to 154 mV before).
+
+- sep at 13 ns with a plain inv_1 raised the restore pair's offset group to 1.48 mV. The slow
+  edge brought it to 1.04 mV with 8 um of rhigh and 0.70 mV with 12 um.
+- An RC on both sepb edges left sepb at 0.43 to 0.86 V when eq rose, so the headers and the
+  charge return's fill switch were still on into vbl.
+- A weak inverter with sep kept at 14 ns still let the split fall to 144 mV, because both lines
+  are already low by then.
+
+Word line to output grew from 4.50 to 4.82 ns at ss_cold (access bench), with the slower restore
+before csel.
+
+Charge returns and divider
+--------------------------
+
+Each group's charge return fills from vdd while its own sepb is low and empties into vbl while its
+own eq is high. The quarter of the old 340 fF bucket lifted vbl by about 10 mV an access on the
+strip bench, so each bucket is 54 fF.
+
+The divider's legs are three times longer (396 kOhm at tt, 1.5 uA). At 105 C the idle footers of
+the 16 latches leak about 0.4 uA from vbl through san, and with four times longer legs vbl sat 60
+to 67 mV low when idle at the hot corners, against 46 to 51 mV with three. With three, vbl needs
+3.2 us at ss_cold and 1.5 us at tt to come within 10 mV of vdd/2 after power-up with
+reset held, and at ff_hot and fs_hot it rests 32 and 44 mV below vdd/2 when idle (the retention
+bench on a copy with no accesses and without the settled start below, ``signoff sim`` at every
+corner). The first macro runs of the longer divider started from the
+operating point, where every bitline is at vss, and the retention bench's first read at 404 ns
+found vbl at 0.35 V at ss_cold and restored the zero to 0.48 V. The macro benches now start from
+the state after that wait, with every bitline, latch node and bucket at vdd/2, and the datasheet
+states the wait.
+
+Data lines across the groups
+----------------------------
+
+Each data line now runs past the column switches of all four groups. A first estimate of 20 fF a
+line took word line to output at ss_cold to 5.001 ns (access bench), over the 5 ns limit, because
+the output latch resolves a smaller split at the strobe. The wire is about 60 um of Metal2 at
+about 0.2 fF/um, 12 fF, and the switches of the other groups are already in the mux's netlist.
+With 12 fF the access bench gives 4.85 ns at ss_cold.
+
+Sensitivity landing under group activation
+-------------------------------------------
+
+The CI run at 6003ebf read every 25 mV signal right, but one sample at sf_cold (sample 27) landed
+at 23.97 and 26.05 mV, outside the own rows' 24 to 26 mV. Rerun alone with the pass signals
+printed, its second pass had landed within 0.4 mV at steps of up to 100 ps, and the counted pass at
+20 ps read the second access's four cells about 0.9 mV lower at nearly the same levels. The counted
+pass starts from the second pass's readings, so the step difference went straight into it.
+
+The second pass now keeps the 20 ps of the counted pass, and only the first pass, which gives the
+slopes, takes 100 ps steps. The same sample then landed at 24.96 to 25.02 mV (50 ps steps gave
+24.62 to 25.39 mV). ``signoff sim`` of the changed bench at every corner, 40 samples each,
+gave 0 errors in 200 runs and signals of 24.83 to 25.15 mV, in 98.5 CPU-minutes against 91.4 in
+the CI run.
+
+CI time under group activation
+------------------------------
+
+Group activation added 64 sub-word drivers, 16 row drivers, 19 shifters with their kit buffers,
+three footer drivers and three charge returns. The shifter went from 13 to 7 transistors, so the
+macro holds 1580 devices on its schematic against 1253 before (plus the extracted strips' extra
+fingers in both). The CI run at 6003ebf took 57.6 minutes on 8 cores and about 428 CPU-minutes of
+benches: checkerboard 136.5, sensitivity 91.4, rows 87.0, ripple 53.4, offset 23.1, retention 14.2,
+start-up 6.8, power 2.9 and the rest under 3 each. A macro access costs about the same as before
+the change (a checkerboard run took 16.7 to 17.4 minutes against 16.8 to 18.5), because only the
+addressed group switches and its time steps come from its own edges, and the power bench simulates five
+accesses instead of eight. The start-up bench now holds the whole macro, so it took 6.8
+CPU-minutes instead of 1.5. The finer second pass of the sensitivity bench adds about 7 CPU-minutes.
+

@@ -226,3 +226,90 @@ group at a time. The cases and what was done for each:
      - Start-up bench: vpp before and after vdd, 1 us and 10 ns ramps, highest level of any word
        line or oc before reset ends. A planted fault (kick capacitor on the wrong node) must fail it.
      - startup_lines_low; fault kick_cap_on_b
+
+Review of the drawn strip and of group activation
+--------------------------------------------------
+
+The landed circuit was read again as netlists, waveforms and a layout picture, with the power,
+access and offset benches rerun and one wl_shifter simulated alone. Read power led to group
+activation, which was read against the specification before it was built. Figures below are from
+the CI run at 6003ebf unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - serious
+     - Read power 271.6 uW against 150 uW, because every access restored 16 latches and switched
+       six macro-wide vpp lines to deliver four bits.
+     - Group activation: the addressed group alone opens its row through its sub-word drivers,
+       compensates, senses and restores. Every group has its own eq, iso, oc, fx and dummy word
+       lines, footer line, sepb and charge return. Read power is 120.5 uW at tt.
+     - read_power; the power bench's budget items; doc/energy.rst
+   * - D2
+     - serious
+     - One wl_shifter took 0.12 pJ of its own from vpp a cycle at any load.
+     - A 7-transistor shifter whose second pull-down is driven from its source, with a limiter on
+       one latch side and the kick capacitor between the input and the latch. It takes 0.076 pJ a
+       cycle into 1 fF at tt, which misses the 0.05 pJ of the own row after the attempts in the
+       design notes. Its output inverter alone takes about 26 fJ, because it must drive 20 fF
+       within 0.5 ns at fs_hot. Edges into 20 fF are at most 0.469 ns at every corner.
+     - shifter bench, shifter_energy (pending), shifter_rise, shifter_fall; startup_lines_low and
+       the fault kick_cap_on_b
+   * - D3
+     - serious
+     - The footer driver's replica diode sat on fg, so fg reached its bias level only 2.2 ns into
+       the 4 ns compensation and the drivers' stored share was 54 %.
+     - The replica is sized for four footers and a switch takes it off fg during sense. A kick
+       capacitor on the replica node lands fg on its level. fg settles within 0.31 ns of the bias
+       edge at tt (1.1 to 1.4 ns at the cold corners). The drivers' stored share stays near 53 %,
+       because it is lost when iso closes, not in the compensation window (design notes).
+     - access bench (fg_settle_ns); ``make offset-table``; offset_sigma and offset_ratio
+   * - D4
+     - serious
+     - When sepb fell at 14.25 ns both restore PMOS turned on hard, the low line jumped back by
+       0.3 V and the split fell from 243 to 206 mV.
+     - sep rises at 13 ns, half a cycle after sense, and sepb falls through about 36 kOhm, so the
+       headers open over about 1 ns. A tristate kit buffer lifts sepb at once when sep ends. The
+       split no longer falls after sep, and the restore pair's group is 0.88 mV.
+     - offset contributor table; access_time
+   * - D5
+     - minor
+     - The divider drew 4.6 uA from vdd for a job that the charge returns do.
+     - Each leg is three times longer (396 kOhm at tt), 1.5 uA. vbl then needs about 3.2 us to
+       settle after power-up, which the datasheet states, and the benches start from that settled
+       state. Raising it further let the idle footers' leakage at 105 C pull vbl down by more than
+       50 mV.
+     - the power bench's reference item; vbl printed by the rows bench at every corner
+   * - D6
+     - serious
+     - With per-group eq and sepb, a single charge return has no line to switch it.
+     - A charge return in every group on its own eq and sepb. The quarter of the old bucket lifted
+       vbl by 10 mV an access on the strip bench, so each bucket is 54 fF. The rows bench reads
+       every group back to back and ends with vbl within 29 mV of vdd/2 at every corner.
+     - corner_rows and vbl_v of the rows bench
+   * - D7
+     - serious
+     - Group activation adds about 500 devices, so the macro benches grow by about 40 %.
+     - The shifter went from 13 to 7 transistors, so the macro holds 1580 devices on its schematic
+       instead of 1820. The CI run at 6003ebf took 57.6 minutes on 8 cores and about 428
+       CPU-minutes of benches, because only the addressed group switches and a macro access costs
+       about what it did. The sensitivity bench's second pass now keeps 20 ps steps (98.5
+       CPU-minutes against 91.4), after one sample landed 1.05 mV off 25 mV. The 60 CPU-minutes
+       planned out of the other benches were not taken, and the sensitivity calibration was not
+       brought to one pass.
+     - CI stage times; the README's CPU table
+   * - D8
+     - minor
+     - The sub-word driver delays the local word line, which takes from the charge sharing before
+       sense.
+     - The global row line rises at 8 ns, a cycle before fx, so the local line follows fx alone.
+       The access bench counts from the local word line and prints the sub-word driver's own delay,
+       0.18 to 0.30 ns.
+     - access_time; global_to_local_ns of the access bench; sense_25mv at ss_cold

@@ -49,8 +49,15 @@ uncompensated holds the isolation switches on and skips compensation, which give
 latch on the same devices for comparison. Two dummy cells per column, one on each line, take the
 same word-line charge and capacitance on the reference line as the selected cell on the other.
 
-At every equalize san takes more charge from vbl than sap gives back. A switched capacitor in
-vbl_divider, filled from vdd during sep and emptied into vbl during equalize, returns it.
+An access opens only the addressed group of four columns. The global row line selects a row in
+every group, and the addressed group's sub-word driver passes its fx line to the local word line.
+The other three groups stay idle with equalize on and every local word line held low, and data bit
+i of the word is column i of the addressed group.
+
+At every equalize san takes more charge from vbl than sap gives back. A switched capacitor in each
+group, filled from vdd while that group's sepb is low and emptied into vbl while its eq is high,
+returns it. vbl_divider only sets the DC level, so after power-up reset_n must stay low for 3.5 us
+while vbl settles (the datasheet's operating conditions).
 
 ## Ports
 
@@ -92,79 +99,84 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit bb10fc2 (`signoff
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 6003ebf (`signoff
 run` on signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by layout/sense_strip.py and
 simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
 whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
 The worst value over the corners and samples of each row is given. The datasheet carries the same
-run's table as signoff printed it.
+run's table as signoff printed it. In that run one sensitivity sample at sf_cold landed 1.05 mV off
+25 mV, so the sensitivity bench's second calibration pass now takes the 20 ps steps of the counted
+pass (design notes, sensitivity landing under group activation); its figures below are from
+`signoff sim` of the changed bench at every corner, 40 samples each.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.62 to 25.57 mV | every corner | extracted strip | sensitivity |
-| offset_sigma | at most 5 mV | 1.79 mV sigma | tt, 40 samples | schematic latch | offset |
-| offset_uncompensated (stretch) | ratio at least 2.5 | 3.73 mV sigma, ratio 2.09 (not met) | tt, 40 samples | schematic latch | offset |
-| access_time | at most 5 ns | 4.57 ns | sf_cold | extracted strip | access |
-| checkerboard_typical | 0 bits | 0 bits, 8 runs | tt | macro, extracted strip | checkerboard |
-| corner_rows | 0 bits | 0 bits, 10 runs, under the bounded output skew | every corner | macro, extracted strip | rows |
+| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.83 to 25.15 mV | every corner | extracted strip | sensitivity |
+| offset_sigma | at most 5 mV | 1.84 mV sigma | tt, 40 samples | schematic latch | offset |
+| offset_uncompensated (stretch) | ratio at least 2.5 | 3.34 mV sigma, ratio 1.81 (not met) | tt, 40 samples | schematic latch | offset |
+| access_time | at most 5 ns | 4.85 ns from the local word line | ss_cold | extracted strip | access |
+| checkerboard_typical | 0 bits | 0 bits, 8 runs, all 64 words | tt | macro, extracted strip | checkerboard |
+| corner_rows | 0 bits | 0 bits, 10 runs, every group, under the bounded output skew | every corner | macro, extracted strip | rows |
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
-| retention_one | at least 0.85 V | 0.991 V | fs_hot | macro, extracted strip | retention |
-| retention_zero | at most 0.2 V | 0.037 V | sf_cold | macro, extracted strip | retention |
-| read_power | at most 150 uW | 271.6 uW (missed, pending) | tt | macro, extracted strip | power |
-| model_signal | at most 10 % | 6.07 % | fs_hot | model against the transistors | model |
-| model_margin | at least 40 mV | 103.7 mV (the zero) | fs_hot | model | model |
-| sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 23352 checks | | RTL in Icarus | logic |
+| retention_one | at least 0.85 V | 0.988 V | ss_cold | macro, extracted strip | retention |
+| retention_zero | at most 0.2 V | 0.116 V | fs_hot | macro, extracted strip | retention |
+| read_power | at most 150 uW | 120.5 uW | tt | macro, extracted strip | power |
+| model_signal | at most 10 % | 4.39 % | ff_hot | model against the transistors | model |
+| model_margin | at least 40 mV | 91.7 mV (the zero) | fs_hot | model | model |
+| sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25708 checks | | RTL in Icarus | logic |
 | sequencer_reset | 0 unknown outputs | 0 | | RTL in Icarus | reset |
-| sequencer_setup | at least 0 ns | 0.087 ns (iso, slow library) | | routed sequencer | flow |
-| sequencer_hold | at least 0 ns | 0.036 ns | | routed sequencer | flow |
+| sequencer_setup | at least 0 ns | 0.054 ns (slow library) | | routed sequencer | flow |
+| sequencer_hold | at least 0 ns | 0.048 ns | | routed sequencer | flow |
 | sequencer_route | 0 | 0 | | routed sequencer | flow |
 
 The project's own rows:
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| sensitivity_signal_low, _high | 24 to 26 mV | 24.62 to 25.57 mV | ff_hot | sensitivity |
-| ripple_at_pins | at least 60 mV | 270.2 mV | fs_hot | ripple |
-| held_one_signal | at least 100 mV | 127.6 mV under the bounded output skew | fs_hot | retention |
-| held_zero_signal | at least 60 mV | 95.7 mV under the bounded output skew | fs_hot | retention |
-| startup_lines_low | at most 0.3 V | 0.026 V | sf_cold | startup |
-| sequencer_output_spread | at most 0.25 ns | 0.152 ns (slow library) | | flow |
+| sensitivity_signal_low, _high | 24 to 26 mV | 24.83 to 25.15 mV (23.97 to 26.05 mV in the CI run, before the change above) | fs_hot, ff_hot | sensitivity |
+| ripple_at_pins | at least 60 mV | 267.5 mV | ss_cold | ripple |
+| held_one_signal | at least 100 mV | 133.6 mV under the bounded output skew | ss_cold | retention |
+| held_zero_signal | at least 60 mV | 70.6 mV under the bounded output skew | fs_hot | retention |
+| startup_lines_low | at most 0.3 V | 0.116 V (local word lines and oc; fx up to 0.549 V) | ss_cold | startup |
+| shifter_energy | at most 0.05 pJ | 0.076 pJ (missed, pending) | tt | shifter |
+| shifter_rise, shifter_fall | at most 0.5 ns into 20 fF | 0.465 and 0.469 ns | fs_hot | shifter |
+| sequencer_output_spread | at most 0.25 ns | 0.157 ns (slow library) | | flow |
 | strip_25mv (strip.toml) | 0 errors | 0, no mismatch | every corner | sensitivity |
 | strip_tie_distance (strip.toml) | at most 20 um | 10.66 um | | rules |
 | strip_wide_spacing (strip.toml) | 0 | 0 | | rules |
 
-The routed sequencer's outputs switch 0.24 to 0.71 ns after their clock edges, inside the 0.2 to
-0.8 ns window of its constraints, and within 0.152 ns of each other at the slow library and 0.066 ns
-at the fast one, against the 0.25 ns that the constraints allow at one library corner. The rows and
-retention benches apply that bound at every corner (the word lines, eq, oc, the footer bias, csel
-and the write lines 0.25 ns after the others), and the checkerboard, ripple and power benches keep
-every line 0.2 ns after its edge. Under the skew the held one is 127.6 mV at fs_hot, against 130.1 mV
-with the lines aligned and 86.2 mV under the whole window's 0.6 ns (design notes, held one signal
-under the output skew).
+The routed sequencer's outputs switch 0.25 to 0.75 ns after their clock edges, inside the 0.2 to
+0.8 ns window of its constraints, and within 0.157 ns of each other at the slow library, against
+the 0.25 ns that the constraints allow at one library corner. The rows and retention benches apply
+that bound at every corner (the global row lines, fx, eq, oc, the footer bias, csel and the write
+lines 0.25 ns after the others), and the checkerboard, ripple and power benches keep every line
+0.2 ns after its edge.
 
 The model bench prints, at every corner, the model's and the transistors' signal after the hold (the
-model within 3.8 to 6.1 %), C_S of 16.4 to 19.8 fF, C_B of 53 to 61 fF, the stored fraction of a
-threshold difference, the compensated and uncompensated offsets (1.65 and 4.12 mV at tt against
-1.79 and 3.73 mV from the offset bench), the kT/C noise of the pair as an estimate from .noise
-(434 to 634 uV) and the failure probability of a read. The stored fraction is 0.05 at ss_cold and
-0.19 at sf_cold, so compensation does little at cold (design notes, weak compensation at the cold
-corners). doc/model_sweep.rst gives the model over supply and temperature (make model-sweep, run
-at 457ac80).
+model within 3.1 to 4.4 %), C_S of 16.4 to 19.8 fF, C_B of 55 to 68 fF, the stored fraction of a
+threshold difference (0.32 at ss_cold to 0.63 at ff_hot), the compensated and uncompensated offsets
+(1.79 and 4.38 mV at tt against 1.84 and 3.34 mV from the offset bench), the kT/C noise of the pair
+as an estimate from .noise (434 to 635 uV) and the failure probability of a read. doc/model_sweep.rst
+gives the model over supply and temperature (make model-sweep, run at 457ac80, before group
+activation).
 
 The held signals are the change in pair difference on the stored cell's own column, from just
 before the word line rises to just before sense, in the read after the 5 us hold. The same run
 printed, without a row on them:
-- residual word-line coupling of each counted cell, 1.8 to 9.9 mV (fs_hot the worst), against 5 mV
-  in the budget;
-- bitlines 45 to 155 mV below vbl after compensation (ss_cold to ff_hot), against a planned 100 to
-  150 mV;
-- vbl at the last access of the rows bench within 20 mV of vdd/2 at every corner (ff_hot the worst);
-- the pair split by half of vdd 3.1 to 3.8 ns after the sense edge at 25 mV.
+- vbl at the last access of the rows bench, which reads every group in turn, 13 to 29 mV below
+  vdd/2 (ff_hot the worst);
+- an idle group's cells on the row that the retention bench reads twice, which lose at most 9 mV of
+  a one and keep a zero under 5 mV after the 5 us hold at every corner;
+- the sub-word driver's own delay, from the later of the global row line and fx to the local word
+  line, 0.18 to 0.30 ns, and the footer line settled at its bias level 0.31 ns after the bias edge at
+  tt (0.52 to 1.39 ns at the other corners);
+- the energy of every vpp line and every budget item of the power bench in doc/energy.rst.
 
 All four planted faults were caught: kick_cap_on_b (the shifter's kick capacitor on the wrong node)
-fails startup_lines_low, and header_source_open (a header source strap short of the vdd rail) fails
+fails startup_lines_low, header_source_open (a header source strap short of the vdd rail) fails
 LVS of the strip, small_storage_cap (every storage capacitor a quarter of its area) fails
-model_margin, and late_word_line fails sequencer_bench. doc/crossings.rst gives the crossing runs outside CI.
+model_margin, and late_word_line (fx one cycle late) fails sequencer_bench. doc/crossings.rst gives
+the crossing runs outside CI, which were not rerun on group activation.
 
 ## Sense strip layout
 
@@ -181,25 +193,27 @@ abut. The strip passes the kit's DRC deck with zero errors and matches its schem
 ## Power
 
 The power bench meters every block's supply pins (kappa_core gives each function its own vdd or
-vpp pin, and kappa_macro ties them). Energy of one read at tt, 50 MHz, from the CI run:
+vpp pin, and kappa_macro ties them) and the charge that each vpp line's driver delivers. It reads
+rows 0 to 4 in groups 0 to 3 in turn and averages the last four reads. Energy of one read at tt,
+50 MHz, from the CI run at 6003ebf, against the plan's budget for group activation with the lean
+shifter:
 
-| Block | vpp (pJ) | vdd (pJ) |
+| Item | pJ an access | Budget (pJ) |
 |---|---|---|
-| eq line and its shifter | 0.605 | 0.031 |
-| iso line and its shifter | 0.342 | 0.031 |
-| oc line and its shifter | 0.348 | 0.031 |
-| word line and its shifter | 0.237 | 0.031 |
-| dwl_bl and its shifter | 0.217 | 0.031 |
-| dwl_blb and its shifter | 0.226 | 0.031 |
-| latches and restore (16) | | 1.454 |
-| footer driver | | 0.868 |
-| divider with its charge return | | 0.338 |
-| kit buffers of the vdd lines | | 0.305 |
-| column muxes and output latches | | 0.298 |
-| total | 1.976 | 3.456 |
+| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.624 | 0.53 |
+| shifters' own energy from vpp (7 shifter cycles) | 0.497 | 0.40 |
+| latches and restore (4 pairs) | 0.384 | 0.36 |
+| footer driver | 0.169 | 0.17 |
+| divider and charge returns | 0.083 | 0.10 |
+| kit buffers, column muxes, shifters' vdd, data lines | 0.647 | 0.83 |
+| bench's output load | 0.006 | |
+| total | 2.410 (120.5 uW) | 2.39 (120 uW) |
 
-That is 271.6 uW against the 150 uW of the specification. The row stays pending with its attempts
-in doc/design_notes.rst.
+That is 120.5 uW against the 150 uW of the specification. doc/energy.rst gives each vpp line's
+load, its floor (C times vpp squared), its measured energy and its shifters' share. The
+shifters' own energy (0.076 pJ a cycle at tt into 1 fF on the shifter bench) is over the 0.05 pJ
+that the budget assumed, and its row stays pending with the attempts in doc/design_notes.rst.
+The sequencer's own power is not simulated.
 
 ## Sign-off
 
@@ -229,42 +243,38 @@ make picture            # doc/sense_strip.png from that GDS
 ## CPU time
 
 Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run at
-bb10fc2, taken from each run folder's times (a run's wall time with every core busy, which is close
-to its CPU time). One aligned macro access costs about 32 s of one thread at tt on that machine.
+6003ebf, taken from each run folder's times (a run's wall time with every core busy, which is close
+to its CPU time).
 
 | Bench | Runs | Accesses a run | CPU each | CPU in all |
 |---|---|---|---|---|
-| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two; the first two at steps of up to 100 ps) | 22 to 40 s | 94 min |
-| checkerboard, tt | 8 | 32 | 16.8 to 18.5 min | 140 min |
-| rows, 5 corners, 2 patterns, bounded output skew | 10 | 16 | 7.7 to 10.2 min | 94 min |
-| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 7.8 to 9.4 min | 44 min |
-| offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 26 to 52 s | 25 min |
-| retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 2.3 to 2.5 min | 12 min |
-| power, tt | 1 | 8 | 3.8 min | 3.8 min |
-| model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 37 to 42 s | 3.3 min |
-| startup, 5 corners | 5 | none | 17 to 20 s | 1.5 min |
-| access, one group, 5 corners | 5 | 3 | 15 to 21 s | 1.4 min |
-| flow, routed sequencer (2 cores) | 1 | none | 69 s | 1.2 min (wall) |
-| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 4 to 5 s | 0.1 min |
-| planted faults (startup, model and logic rows again) | 3 | as their benches | | 1.6 min (wall) |
+| checkerboard, tt | 8 | 32 (16 words written, 16 read) | 16.7 to 17.4 min | 136.5 min |
+| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two; the first at steps of up to 100 ps) | 27 to 35 s | 98.5 min (the changed bench, `signoff sim` of its 200 runs on 8 cores) |
+| rows, 5 corners, 2 patterns, bounded output skew | 10 | 16 | 8.4 to 9.1 min | 87.0 min |
+| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 9.9 to 11.3 min | 53.4 min |
+| offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 22 to 45 s | 23.1 min |
+| retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 2.6 to 3.2 min | 14.2 min |
+| startup, 5 corners, whole macro | 5 | none | 1.3 to 1.4 min | 6.8 min |
+| power, tt | 1 | 5 | 2.9 min | 2.9 min |
+| model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 29 to 30 s | 2.5 min |
+| access, one group, 5 corners | 5 | 3 | 11 to 14 s | 1.0 min |
+| shifter, 5 corners | 5 | none | 3 s | 0.2 min |
+| flow, routed sequencer (2 cores) | 1 | none | 68 s | 1.1 min (wall) |
+| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 3 to 4 s | 0.1 min |
+| planted faults (startup, model and logic rows again) | 3 | as their benches | | 3.9 min (wall) |
 
-The benches took about 420 CPU-minutes, and `signoff run` on both configurations took 3386 s wall
-and 425.6 CPU-minutes. With the build (12 s) and the unit tests (8 s) the whole run took 57 minutes
-on 8 cores, within the 60 minutes that CI must keep to but above the 50 that leave room for a slower
-machine of the same kind. The run before (310bd2a) took 64 minutes: the sensitivity bench's two
-calibration passes now take steps of up to 100 ps while the counted pass keeps 20 ps (150 to 94
-CPU-minutes, with the machine's speed in it), and the uncompensated offset search starts near its
-own threshold (34 to 25 CPU-minutes, the same offsets). The macro benches (checkerboard, rows,
-ripple) are 278 of the 420 CPU-minutes; about half of their time points come from the 50 ps step
-limit and half from the edges. The cut that is planned next is a leaner word-line shifter, which
-takes device evaluations out of every macro access.
+The benches took about 428 CPU-minutes, and the whole run took 57.6 minutes on 8 cores (build 11 s,
+unit tests 8 s), within the 60 minutes that CI must keep to but above the 50 that leave room for a
+slower machine of the same kind. Group activation left a macro access about as dear as before: the
+macro holds about 330 more devices, but only the addressed group switches, and the power bench
+simulates five accesses instead of eight. The sensitivity bench's finer second pass adds about 7 CPU-minutes, about a minute on 8 cores.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and the xschemrc that points at the kit |
-| spice/ | sense_strip, kappa_group, line_drivers, kappa_macro and the sequencer's d_cosim hookup |
+| spice/ | sense_strip, kappa_group, group_lines, line_drivers, kappa_macro and the sequencer's d_cosim hookup |
 | rtl/ | sequencer and its cosim wrapper |
 | layout/ | the KLayout script of the sense strip, its picture script and the project's own rule measurement |
 | benches/ | one ngspice deck a bench, with its shared fixtures and the read-back script |
@@ -273,5 +283,5 @@ takes device evaluations out of every macro access.
 | tb/ | the sequencer's testbench and reset test, with the behavioural array, the timing table checker and their run script |
 | tests/ | pytest tests, with faults/ for planted faults |
 | signoff/ | kappa.toml, the locked kappa.limits.toml, strip.toml for the drawn strip, and pending |
-| doc/ | the datasheet, design_review.rst, design_notes.rst, crossings.rst, the model sweep, the plots and their script |
+| doc/ | the datasheet, design_review.rst, design_notes.rst, crossings.rst, the model sweep, the energy and results tables, the plots and their scripts |
 | crossings/ | the configuration of the crossing runs, outside CI |
