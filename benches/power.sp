@@ -101,7 +101,7 @@ end
 * Each line takes the charge of its load from vpp once an access, so that charge times vpp is the
 * line's floor, C times vpp squared, and the rest of its supply pin's energy is its shifters' own.
 let vpp_level = v(vpp)[0]
-foreach line row eq iso oc fx dwl
+foreach line row eq iso oc fx dwl_bl dwl_blb
   let {$line}_charge = 0
 end
 let row = 0
@@ -116,22 +116,16 @@ end
 let group = 0
 while group lt 4
   set group_node = "v.xmacro.xdrivers.xlines$&group"
-  foreach line eq iso oc fx
+  foreach line eq iso oc fx dwl_bl dwl_blb
     set node = "{$group_node}.x$line"
     let current = i({$node}.vline)
     let charging = (current + abs(current))/2
     meas tran charge integ charging from=24n to=104n
     let {$line}_charge = {$line}_charge + charge
   end
-  foreach line dwl_bl dwl_blb
-    set node = "{$group_node}.x$line"
-    let current = i({$node}.vline)
-    let charging = (current + abs(current))/2
-    meas tran charge integ charging from=24n to=104n
-    let dwl_charge = dwl_charge + charge
-  end
   let group = group + 1
 end
+let dwl_charge = dwl_bl_charge + dwl_blb_charge
 let floor_total_pj = 0
 foreach line row eq iso oc fx dwl
   let {$line}_load_ff = {$line}_charge/4/vpp_level*1e15
