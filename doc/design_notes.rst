@@ -494,6 +494,11 @@ the n-well through the 16 sub-word PMOS, before the fx shifter's pull-down has g
 only feeds those PMOS sources, whose gates are at vpp by then, so no local line follows. The
 start-up bench prints fx_max_v beside the word lines' figure.
 
+In an access, the addressed row's local line floats from the global row line's edge at 8 ns until
+fx rises at 10 ns, since neither of its pull-downs is on. The row line's falling edge couples it
+to about -0.1 V (read waveforms of the access bench at tt, CI run at 6003ebf), which only turns its
+access devices further off.
+
 Sequencer under group activation
 --------------------------------
 
