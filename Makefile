@@ -9,9 +9,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all netlists cosim layout picture test logic reset flow model-sweep plots checkerboard crossings offset-table clean
+.PHONY: all netlists cosim cells layout picture sequencer-picture test logic reset flow model-sweep plots checkerboard crossings offset-table clean
 
-all: netlists cosim layout
+all: netlists cosim cells layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -47,6 +47,22 @@ $(COSIM): $(RTL)
 	@grep -o 'wl_out\|switch_out\|strip_out\|control_out' build/cosim/sequencer_cosim_obj_dir/outputs.h | tr '\n' ' ' \
 	    | grep -qx 'control_out wl_out strip_out switch_out ' || { rm -f $@; echo "cosim: unexpected output order" >&2; exit 1; }
 
+# ROUTED SEQUENCER IN CELLS
+# The power bench runs the sequencer as the kit's standard cells on transistors, from the flow's
+# routed netlist with its clock tree and the routed capacitance of every net. Each output also takes
+# 2.7 fF of wire to the macro, the flow's 5 fF output load less one sg13g2_buf_1 input.
+CELL_LIBRARY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELLS_FLOW := build/cells/flow/results/ihp-sg13g2/sequencer/base
+SEQUENCER_CELLS := build/cells/sequencer_cells.spice
+
+cells: $(SEQUENCER_CELLS)
+
+$(SEQUENCER_CELLS): rtl/sequencer.sv $(wildcard flow/*)
+	@mkdir -p build/cells
+	SIGNOFF_DIR=build/cells/flow bash flow/run.sh > build/cells/flow_figures.txt
+	$(PYTHON) flow/spice_netlist.py $(CELLS_FLOW)/6_final.v $(CELLS_FLOW)/6_final.spef $(CELL_LIBRARY) $@ \
+	    --output-wire 2.7e-15
+
 # LAYOUT
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout
@@ -64,6 +80,10 @@ picture: doc/sense_strip.png
 
 doc/sense_strip.png: $(STRIP_GDS) layout/picture.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/picture.py
+
+# The flow draws the routed clock nets of the sequencer into its reports.
+sequencer-picture: $(SEQUENCER_CELLS)
+	cp build/cells/flow/reports/ihp-sg13g2/sequencer/base/final_clocks.webp.png doc/sequencer_clock_tree.png
 
 # TESTS
 test: all

@@ -1,31 +1,33 @@
-* power: supply power from vdd and vpp together, reading rows 0 to 4 back to back at 50 MHz, row n in group n mod 4
-* The average is taken over the last four of five reads, one in each group. The sequencer's own power
-* is not simulated.
+* power: supply power from vdd and vpp together, reading rows 0 to 2 back to back at 50 MHz, row n in group n
+* The sequencer runs as the kit's standard cells on transistors (its routed netlist from the flow, with
+* the clock tree and routed wires) from the macro's own vdd, so the total counts every device of the macro.
+* The average is taken over the last two of three reads. The first starts from the settled reference.
 * Each item of the power budget is printed in pJ an access. load_vdd_pj is the bench's output load.
-.model sequencer_model d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=200p)
-* Every sequencer output 0.2 ns after its edge. The rows and retention benches carry the worst skew
-* at every corner, and here it would nearly double the CPU time.
-.param output_skew=0
-
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}
 vvss vss 0 0
+vbench bench_vdd 0 {vdd}
 
 * CLOCK
-.include benches/sequencer_clock.spice
+* 500 MHz, rising on even ns, from a kit buffer on the bench's own supply
+vclock clock_source 0 pulse(0 {vdd} 1.975n 50p 50p 0.95n 2n)
+xclock_driver clk clock_source bench_vdd vss sg13g2_buf_4
 
-* REQUESTS
-* Access n reads row n of group n mod 4, so every group is read in turn.
-venable enable_source 0 pwl(0 0 3.5n 0 3.55n {vdd})
+* RESET AND REQUESTS
+* The routed sequencer takes its inputs up to 0.6 ns after a clock edge, so every request input
+* changes 0.5 ns after one. reset_n ends with enable low, before the 2 ns edge, and enable rises
+* after it, so the first access is accepted at 4 ns. Access n reads row n of group n.
+vreset reset_source 0 pwl(0 0 1.5n 0 1.55n {vdd})
+rreset reset_source reset_n 50
+venable enable_source 0 pwl(0 0 2.5n 0 2.55n {vdd})
 renable enable_source enable 50
 rwrite write vss 50
 raddr5 addr5 vss 50
-vrow2 row2_source 0 pulse(0 {vdd} 65n 50p 50p 79.95n 160n)
-raddr4 row2_source addr4 50
-vrow1 row1_source 0 pulse(0 {vdd} 25n 50p 50p 39.95n 80n)
+raddr4 addr4 vss 50
+vrow1 row1_source 0 pulse(0 {vdd} 24.5n 50p 50p 39.95n 80n)
 raddr3 row1_source addr3 50
 raddr1 row1_source addr1 50
-vrow0 row0_source 0 pulse(0 {vdd} 5n 50p 50p 19.95n 40n)
+vrow0 row0_source 0 pulse(0 {vdd} 4.5n 50p 50p 19.95n 40n)
 raddr2 row0_source addr2 50
 raddr0 row0_source addr0 50
 rdata3 din3 vss 50
@@ -34,10 +36,31 @@ rdata1 din1 vss 50
 rdata0 din0 vss 50
 runcompensated uncompensated vss 50
 
-.include benches/macro_fixture.spice
+* STORED WORDS
+* Read n expects bit i to be (i + n) mod 2. Odd rows sit on blb, so their cells store the inverse.
+.ic v(xmacro.xgroup0.xcolumn0.s0)=0 v(xmacro.xgroup0.xcolumn1.s0)={vdd}
++ v(xmacro.xgroup0.xcolumn2.s0)=0 v(xmacro.xgroup0.xcolumn3.s0)={vdd}
++ v(xmacro.xgroup1.xcolumn0.s1)=0 v(xmacro.xgroup1.xcolumn1.s1)={vdd}
++ v(xmacro.xgroup1.xcolumn2.s1)=0 v(xmacro.xgroup1.xcolumn3.s1)={vdd}
++ v(xmacro.xgroup2.xcolumn0.s2)=0 v(xmacro.xgroup2.xcolumn1.s2)={vdd}
++ v(xmacro.xgroup2.xcolumn2.s2)=0 v(xmacro.xgroup2.xcolumn3.s2)={vdd}
+
+* SEQUENCER
+xsequencer clk reset_n enable write addr5 addr4 addr3 addr2 addr1 addr0 din3 din2 din1 din0 uncompensated
++ s_wl15 s_wl14 s_wl13 s_wl12 s_wl11 s_wl10 s_wl9 s_wl8 s_wl7 s_wl6 s_wl5 s_wl4 s_wl3 s_wl2 s_wl1
++ s_wl0 s_eq3 s_eq2 s_eq1 s_eq0 s_iso3 s_iso2 s_iso1 s_iso0 s_oc3 s_oc2 s_oc1 s_oc0 s_fx3 s_fx2
++ s_fx1 s_fx0 s_dwl_bl3 s_dwl_bl2 s_dwl_bl1 s_dwl_bl0 s_dwl_blb3 s_dwl_blb2 s_dwl_blb1 s_dwl_blb0
++ s_bias3 s_bias2 s_bias1 s_bias0 s_sense3 s_sense2 s_sense1 s_sense0 s_sep3 s_sep2 s_sep1 s_sep0
++ s_csel3 s_csel2 s_csel1 s_csel0 s_write_enable s_wd3 s_wd2 s_wd1 s_wd0 s_strobe ready
++ vdd_sequencer vss sequencer_cells
+vmeter_vdd_sequencer vdd vdd_sequencer 0
+
+.include benches/macro_core.spice
+.include build/cells/sequencer_cells.spice
 
 .control
-save v(vdd) v(vpp) i(vvdd) i(vvpp) v(xmacro.bl0) v(xmacro.vbl)
+save v(vdd) v(vpp) i(vvdd) i(vvpp) v(xmacro.bl8) v(xmacro.vbl)
++ v(data_out0) v(data_out1) v(data_out2) v(data_out3) i(vmeter_vdd_sequencer)
 + i(vmeter_vdd_shifters) i(vmeter_vdd_buffers) i(vmeter_vdd_footer) i(vmeter_vdd_divider)
 + i(vmeter_vdd_return) i(vmeter_vdd_latch) i(vmeter_vdd_mux) i(vmeter_vpp_row) i(vmeter_vpp_eq)
 + i(vmeter_vpp_iso) i(vmeter_vpp_oc) i(vmeter_vpp_fx) i(vmeter_vpp_dwl)
@@ -65,34 +88,34 @@ save v.xmacro.xdrivers.xlines2.xeq.vline#branch v.xmacro.xdrivers.xlines2.xiso.v
 save v.xmacro.xdrivers.xlines2.xdwl_bl.vline#branch v.xmacro.xdrivers.xlines2.xdwl_blb.vline#branch
 save v.xmacro.xdrivers.xlines3.xeq.vline#branch v.xmacro.xdrivers.xlines3.xiso.vline#branch v.xmacro.xdrivers.xlines3.xoc.vline#branch v.xmacro.xdrivers.xlines3.xfx.vline#branch
 save v.xmacro.xdrivers.xlines3.xdwl_bl.vline#branch v.xmacro.xdrivers.xlines3.xdwl_blb.vline#branch
-tran 50p 104n
+tran 50p 64n
 
 * TOTAL
 let supply = -(v(vdd)*i(vvdd) + v(vpp)*i(vvpp))
 let from_vpp = -v(vpp)*i(vvpp)
-meas tran energy integ supply from=24n to=104n
-meas tran energy_vpp integ from_vpp from=24n to=104n
-let total_uw = energy/80n*1e6
-let vpp_uw = energy_vpp/80n*1e6
-let total_pj = energy/4*1e12
-let vpp_pj = energy_vpp/4*1e12
+meas tran energy integ supply from=24n to=64n
+meas tran energy_vpp integ from_vpp from=24n to=64n
+let total_uw = energy/40n*1e6
+let vpp_uw = energy_vpp/40n*1e6
+let total_pj = energy/2*1e12
+let vpp_pj = energy_vpp/2*1e12
 let vdd_pj = total_pj - vpp_pj
 print total_uw vpp_uw total_pj vpp_pj vdd_pj
 
 * SUPPLY PINS
 foreach pin row eq iso oc fx dwl
   let power = v(vpp)*i(vmeter_vpp_$pin)
-  meas tran energy_pin integ power from=24n to=104n
-  let {$pin}_vpp_pj = energy_pin/4*1e12
+  meas tran energy_pin integ power from=24n to=64n
+  let {$pin}_vpp_pj = energy_pin/2*1e12
 end
 let metered_pj = 0
 foreach pin row eq iso oc fx dwl
   let metered_pj = metered_pj + {$pin}_vpp_pj
 end
-foreach pin shifters buffers footer divider return latch mux
+foreach pin sequencer shifters buffers footer divider return latch mux
   let power = v(vdd)*i(vmeter_vdd_$pin)
-  meas tran energy_pin integ power from=24n to=104n
-  let {$pin}_vdd_pj = energy_pin/4*1e12
+  meas tran energy_pin integ power from=24n to=64n
+  let {$pin}_vdd_pj = energy_pin/2*1e12
   let metered_pj = metered_pj + {$pin}_vdd_pj
   print {$pin}_vdd_pj
 end
@@ -109,7 +132,7 @@ while row lt 16
   set node = "v.xmacro.xdrivers.xrow$&row"
   let current = i({$node}.vline)
   let charging = (current + abs(current))/2
-  meas tran charge integ charging from=24n to=104n
+  meas tran charge integ charging from=24n to=64n
   let row_charge = row_charge + charge
   let row = row + 1
 end
@@ -120,7 +143,7 @@ while group lt 4
     set node = "{$group_node}.x$line"
     let current = i({$node}.vline)
     let charging = (current + abs(current))/2
-    meas tran charge integ charging from=24n to=104n
+    meas tran charge integ charging from=24n to=64n
     let {$line}_charge = {$line}_charge + charge
   end
   let group = group + 1
@@ -128,8 +151,8 @@ end
 let dwl_charge = dwl_bl_charge + dwl_blb_charge
 let floor_total_pj = 0
 foreach line row eq iso oc fx dwl
-  let {$line}_load_ff = {$line}_charge/4/vpp_level*1e15
-  let {$line}_floor_pj = {$line}_charge*vpp_level/4*1e12
+  let {$line}_load_ff = {$line}_charge/2/vpp_level*1e15
+  let {$line}_floor_pj = {$line}_charge*vpp_level/2*1e12
   let {$line}_own_pj = {$line}_vpp_pj - {$line}_floor_pj
   let floor_total_pj = floor_total_pj + {$line}_floor_pj
   print {$line}_load_ff {$line}_floor_pj {$line}_vpp_pj {$line}_own_pj
@@ -142,13 +165,36 @@ let latches_pj = latch_vdd_pj
 let footer_pj = footer_vdd_pj
 let reference_pj = divider_vdd_pj + return_vdd_pj
 let logic_pj = buffers_vdd_pj + mux_vdd_pj + shifters_vdd_pj
-let load_vdd_pj = vdd_pj - latches_pj - footer_pj - reference_pj - logic_pj
+let sequencer_pj = sequencer_vdd_pj
+let analog_pj = total_pj - sequencer_pj
+let analog_uw = analog_pj*1e-12/20n*1e6
+let load_vdd_pj = vdd_pj - sequencer_pj - latches_pj - footer_pj - reference_pj - logic_pj
 let unmetered_pj = total_pj - metered_pj - load_vdd_pj
-print lines_pj shifters_own_pj latches_pj footer_pj reference_pj logic_pj load_vdd_pj unmetered_pj
+print sequencer_pj analog_pj analog_uw lines_pj shifters_own_pj latches_pj footer_pj reference_pj logic_pj
++ load_vdd_pj unmetered_pj
+
+* READ DATA
+let half = v(vdd)[0]/2
+let read_errors = 0
+let access = 0
+while access lt 3
+  let bit = 0
+  while bit lt 4
+    let expected = bit + access - 2*floor((bit + access)/2)
+    let t_out = 4n + 20n*access + 18n
+    meas tran out find v(data_out$&bit) at=$&t_out
+    if (out gt half) ne expected
+      let read_errors = read_errors + 1
+    end
+    let bit = bit + 1
+  end
+  let access = access + 1
+end
+print read_errors
 
 * BITLINE AND REFERENCE
-meas tran bl_compensated find v(xmacro.bl0) at=93.8n
-meas tran vbl_level find v(xmacro.vbl) at=93.8n
+meas tran bl_compensated find v(xmacro.bl8) at=53.8n
+meas tran vbl_level find v(xmacro.vbl) at=53.8n
 let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
 print bl_minus_vbl_mv
 .endc

@@ -149,7 +149,7 @@ fs_hot (1.08 V, 105 C, vpp 2.3 V).
 After power-up, reset_n must stay low for at least 3.5 us once both supplies are up. vbl comes from
 a high-resistance divider, and every bitline starts at vss, so vbl takes up to 3.2 us (ss_cold) to
 come within 10 mV of vdd/2 (the retention bench with its accesses removed and without the settled
-start, ``signoff sim`` at every corner on a copy of the tree that became commit 6003ebf). The
+start, ```signoff sim``` at every corner on a copy of the tree that became commit 6003ebf). The
 benches start from that settled state.
 
 Timing
@@ -241,7 +241,14 @@ Sequencer
 The sequencer (rtl/sequencer.sv) is routed by flow/run.sh through the kit's stock OpenROAD flow and
 timed with the RCX parasitics of the routed result at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) libraries, with a 5 % derate. Its self-checking testbench and reset test run in Icarus with a
-behavioural array. The figures are in the results table below (sequencer rows).
+behavioural array. The figures are in the results table below (sequencer rows). It holds 78
+flip-flops, and its clock tree is a buf_16 root with sixteen buf_2 leaves. The power bench runs
+the routed netlist as kit cells on transistors, and its energy is in the README (Power).
+
+.. figure:: sequencer_clock_tree.png
+
+   Routed clock nets of the sequencer, root at the centre and sixteen leaves, drawn by the flow
+   (make sequencer-picture).
 
 Model
 -----
@@ -350,7 +357,10 @@ Results
 signoff prints "on the schematic" for every row of this configuration, which judges a transistor-level
 macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
 layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
-with estimated wire loads. read_power is met (120.5 uW at tt). The own row shifter_energy is missed
+with estimated wire loads. That run's power bench metered the analog part alone (120.5 uW at tt).
+With the routed sequencer in kit cells on the macro's vdd, read_power is missed at 1737 uW
+(``signoff sim`` of the power bench, the runs of this change), 1617 uW of it in the sequencer, and it stays pending
+(README, Power). The own row shifter_energy is missed
 (0.076 pJ against 0.05 pJ) and stays pending with its attempts. One sample at sf_cold missed the own
 rows on the applied sensitivity signal (23.97 and 26.05 mV) in this run; the bench's second
 calibration pass now takes the counted pass's 20 ps steps, and the README gives the figures of the
@@ -375,7 +385,8 @@ Figures
 
 .. figure:: power_breakdown.png
 
-   Energy of one read at tt by supply pin (power bench of the CI run at 6003ebf, extracted strip).
+   Energy of one read at tt by supply pin, the analog part alone (power bench of the CI run at
+   6003ebf, extracted strip, with the sequencer in d_cosim).
 
 .. figure:: sense_strip.png
 

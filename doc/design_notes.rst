@@ -285,7 +285,7 @@ Pass 1 of the sensitivity bench gave the odd row the opposite levels of the even
 the even row had 0.62 V). The odd row's cell lies on blb and already takes the opposite polarity,
 so its known level landed on the far side of its setting, up to 0.21 V away. The slope of the
 neighbouring cells is a few percent off each cell's own slope, and over that distance pass 2
-missed by up to 9.7 mV (21.7 to 34.7 mV in ``signoff sim`` of the sensitivity bench, ten samples at
+missed by up to 9.7 mV (21.7 to 34.7 mV in ```signoff sim``` of the sensitivity bench, ten samples at
 each corner, extracted strip). Pass 3 still brought every counted signal to 24.78 to 25.12 mV, so
 no row was wrong.
 
@@ -385,7 +385,7 @@ The skew applied was the late end at the slow library against the early end at t
 which no single die sees. The routed outputs switch 0.56 to 0.71 ns after their edges at the slow
 library and 0.24 to 0.30 ns at the fast one (flow bench of the same run). A retention run at fs_hot
 with the late lines 0.15 ns late instead of 0.6, the spread of the routed outputs at the slow
-library, gave 129.7 mV for the held one and 96.4 mV for the held zero (``signoff sim`` of the
+library, gave 129.7 mV for the held one and 96.4 mV for the held zero (```signoff sim``` of the
 retention bench on a copy of 75afe70 with only the late buffers' delay changed).
 
 Attempt 1: the constraints now also bound the spread between the outputs at one library corner to
@@ -393,9 +393,9 @@ Attempt 1: the constraints now also bound the spread between the outputs at one 
 unrelated outputs, so the flow bench takes it from the routed arrival times, the latest max path
 (late derate) against the earliest min path (early derate) at the same corner, and prints it for the
 own row sequencer_output_spread: 0.152 ns at the slow library and 0.066 ns at the fast one
-(``signoff sim`` of the flow bench). The rows and retention benches now delay the word lines, eq, oc,
+(```signoff sim``` of the flow bench). The rows and retention benches now delay the word lines, eq, oc,
 the footer bias, csel and the write lines 0.25 ns against the other lines at every corner, the whole
-of that bound. A retention run at fs_hot (``signoff sim`` with the sense strip's schematic) gave
+of that bound. A retention run at fs_hot (```signoff sim``` with the sense strip's schematic) gave
 127.6 mV for the held one and 95.7 mV for the held zero, with retention_one at 0.991 V. The CI run
 at bb10fc2, with the strip extracted, gave the same figures at fs_hot (127.56 and 95.65 mV), the
 five corners 127.6 to 184.0 mV for the one, and every read of the rows bench correct at every
@@ -413,7 +413,7 @@ Each transient of the sensitivity bench runs at its 20 ps step limit nearly ever
 points for the 32.4 ns of a calibration pass), so its time goes with the simulated time. Its first
 two passes only set the cell levels of the third, which is the counted one. They now take steps of
 up to 100 ps: at nominal tt their signals moved by under 0.1 mV, and the counted pass, which keeps
-20 ps, landed within 0.15 mV of 25 mV (``signoff sim`` with and without the change, same deck
+20 ps, landed within 0.15 mV of 25 mV (```signoff sim``` with and without the change, same deck
 otherwise). Over the 200 runs of the CI run at bb10fc2 the counted signal spanned 24.62 to 25.57 mV
 (ff_hot), against 24.80 to 25.36 mV with 20 ps calibration passes in the CI run at 310bd2a. A
 landing within 1 mV in two passes was tried first: a first transient to the first word line takes
@@ -600,7 +600,7 @@ the 16 latches leak about 0.4 uA from vbl through san, and with four times longe
 to 67 mV low when idle at the hot corners, against 46 to 51 mV with three. With three, vbl needs
 3.2 us at ss_cold and 1.5 us at tt to come within 10 mV of vdd/2 after power-up with
 reset held, and at ff_hot and fs_hot it rests 32 and 44 mV below vdd/2 when idle (the retention
-bench on a copy with no accesses and without the settled start below, ``signoff sim`` at every
+bench on a copy with no accesses and without the settled start below, ```signoff sim``` at every
 corner). The first macro runs of the longer divider started from the
 operating point, where every bitline is at vss, and the retention bench's first read at 404 ns
 found vbl at 0.35 V at ss_cold and restored the zero to 0.48 V. The macro benches now start from
@@ -627,7 +627,7 @@ pass starts from the second pass's readings, so the step difference went straigh
 
 The second pass now keeps the 20 ps of the counted pass, and only the first pass, which gives the
 slopes, takes 100 ps steps. The same sample then landed at 24.96 to 25.02 mV (50 ps steps gave
-24.62 to 25.39 mV). ``signoff sim`` of the changed bench at every corner, 40 samples each,
+24.62 to 25.39 mV). ```signoff sim``` of the changed bench at every corner, 40 samples each,
 gave 0 errors in 200 runs and signals of 24.83 to 25.15 mV, in 98.5 CPU-minutes against 91.4 in
 the CI run.
 
@@ -653,7 +653,7 @@ The first phase chain built every interval from a weak, long NMOS inverter follo
 inverter. Its tap 4 came out 1.45 times slower at fs_hot than at tt, over the 1.4 that the plan's
 word line to output allows. The weak NMOS slows most at fs_hot. The interval from start to tap 2 now
 comes from a 0.3 um wide, long PMOS stage with a keeper, which slows least there, and the chain bench
-gives k = 1.335 at fs_hot and 0.895 at ff_hot (``signoff sim`` of the chain bench at every corner,
+gives k = 1.335 at fs_hot and 0.895 at ff_hot (```signoff sim``` of the chain bench at every corner,
 schematic). The tap 9 stage, on which k does not rest, uses the same kind of PMOS at minimum width
 (0.15/8.05 um) to save its gate charge. A minimum-width tap 2 PMOS was tried as well and took k to
 1.44, so it stays 0.3 um wide.
@@ -707,3 +707,53 @@ with the full step 0.4 ns after sep and the close 3.5 and 4.0 ns after sense 44 
 close 3.8 ns after sense the zero was at 11 mV at the close and -2 mV after it at fs_hot, but ff_hot
 still closed with the low line 55 to 70 mV above vss, and csel opened with the low line at 0.37 to
 0.54 V.
+
+Read power with the sequencer in cells
+--------------------------------------
+
+The power bench metered only the analog blocks, while the sequencer ran in d_cosim, which draws
+nothing. It now runs the routed sequencer as kit standard cells on transistors, on the macro's vdd
+and in the same run as the analog part. ``make cells`` runs the flow, and flow/spice_netlist.py
+turns its final netlist into a subcircuit with the routed capacitance of every net from the flow's
+SPEF and 2.7 fF of wire on every output. The bench reads three known words and checks them.
+
+The first cut of the bench raised enable 0.5 ns before the first accepting edge, as the d_cosim
+benches do. The routed sequencer takes its inputs only up to 0.6 ns after an edge, so its busy
+and phase registers caught that edge while its request registers did not. The first read then
+opened no group (100 flip-flops) or the wrong one (78), and 18 and 2 of 20 bits read wrong. The
+bench now releases reset before the 2 ns edge with enable low and changes every request input
+0.5 ns after an edge.
+
+With the sequencer as it stood, 100 flip-flops on the free-running 500 MHz clock behind a buf_16
+root and sixteen buf_8 leaves, the bench gave 2486 uW at tt, 47.3 pJ of it an access in the
+sequencer. A scratch deck outside the tree, with the sequencer's cells alone, each output into one
+sg13g2_buf_1 and the clock buffers, the flip-flops and the logic on separate supplies, split
+47.5 pJ into 23.3 pJ in the clock tree (the flip-flops' clock pins included), 21.0 pJ inside the
+flip-flops and 3.2 pJ in the logic. Every flip-flop and clock buffer takes its energy on both
+edges of each of the ten cycles, whether its state changes or not. The attempts, with the
+scratch deck's energy an access at tt and the flow's figures at the slow library:
+
+- Attempt 1, fewer registers, with every line still driven by a register of its own. The row is
+  kept encoded and decoded into the row lines' registers (4 flip-flops instead of 16 and the
+  odd-row bit), and the falling-edge lines share one early register a window instead of one a
+  group (4 instead of 13). 78 flip-flops, 40.6 pJ (21.0 clock tree, 17.1 flip-flops), setup
+  0.057 ns, spread 0.160 ns. A first version that decoded the falling-edge windows from the
+  registered phase put 0.75 ns of logic into the half-cycle path and missed setup by 0.21 ns.
+- Attempt 2, a lighter clock tree on attempt 1. CTS inserts no dummy loads and
+  flow/clock_leaves.tcl sets the sixteen leaves to buf_2, which gives 32.5 pJ (12.2 clock tree).
+  buf_4 leaves gave 34.5 pJ, a buf_8 root with buf_2 leaves 31.9 pJ with 0.032 ns of setup slack,
+  and a tree of buf_4 throughout missed setup by 0.061 ns. This one is kept: setup 0.065 ns, hold
+  0.034 ns, spread 0.171 ns, and the power bench gives 1737 uW at tt, 32.3 pJ an access in the
+  sequencer.
+- Attempt 3, one register a line shared by the four groups, each line one gate from that register
+  and the decoded row or group: 37 flip-flops and 22.2 pJ with the stock tree. The gate puts the
+  lines past the 0.8 ns end of their window. Over four placements (a register for each quarter of
+  the row lines, registers holding the inverted level so that a line is one NAND or NOR, early
+  registers for the falling-edge lines, the lighter tree) setup missed by 31 to 58 ps and the
+  spread came to 0.27 to 0.31 ns against 0.25 ns. A clock gated by accept for the request
+  registers made CTS balance the gated branch, which put 0.62 ns of clock tree in front of every
+  line (setup -0.34 ns). Not kept.
+
+read_power stays pending. A synchronous sequencer with a 1 ns grid clocks its phase state in
+every cycle: the 37 flip-flops of attempt 3 still take 22 pJ an access, against the 0.6 pJ that
+the limit leaves beside the analog part's 2.4 pJ. The self-timed access is the way to the limit.

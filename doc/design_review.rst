@@ -333,6 +333,11 @@ integration). E2, E4, E5, E9, E10 and E12 to E15 stay open with it.
      - Failing case
      - Fix, or reason for none
      - Covered by
+   * - E1
+     - serious
+     - read_power counted the analog part alone. With the routed sequencer in kit cells it is 2.49 mW.
+     - 78 flip-flops and buf_2 clock leaves give 1.74 mW. The limit needs the self-timed access.
+     - read_power (pending), power_read_errors
    * - E11
      - serious
      - hv word-line devices do not track lv inverters at the cold corners, so one chain factor for

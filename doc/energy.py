@@ -17,6 +17,7 @@ LINES = [
     ("dwl", "both dummy word lines of the addressed group"),
 ]
 ITEMS = [
+    ("sequencer_pj", "sequencer in kit cells, with its clock tree and routed wires"),
     ("lines_pj", "vpp lines' own load (sum of the floors)"),
     ("shifters_own_pj", "shifters' own energy from vpp"),
     ("latches_pj", "latches and restore"),

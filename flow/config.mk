@@ -21,9 +21,9 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # CLOCK TREE
 # Liberty allows a fanout of 8, so clusters stay at 8 sinks and the root is buffered by distance.
-export CTS_BUF_LIST = sg13g2_buf_16
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Dummy loads would balance skew that the outputs' window already allows, at a clock edge's cost.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+    -sink_clustering_size 8 -buf_list sg13g2_buf_16 -dont_use_dummy_load
 export POST_CTS_TCL = $(FLOW_DIR)/clock_leaves.tcl
 
 # ROUTING

@@ -60,22 +60,20 @@ module sequencer (
     end
 
     // CAPTURED REQUEST
-    logic [15:0] row_select;
-    logic [3:0]  group_select;
-    logic        odd_row;
+    // The row is kept encoded and decoded into the row lines' registers.
+    logic [3:0] row;
+    logic [3:0] group_select;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            row_select   <= 16'd0;
+            row          <= 4'd0;
             group_select <= 4'd0;
-            odd_row      <= 1'b0;
             write_access <= 1'b0;
             compensate   <= 1'b0;
             write_data   <= 4'd0;
         end else if (accept) begin
-            row_select   <= 16'd1 << address[5:2];
+            row          <= address[5:2];
             group_select <= 4'd1 << address[1:0];
-            odd_row      <= address[2];
             write_access <= write;
             compensate   <= !uncompensated;
             write_data   <= data_in;
@@ -114,23 +112,17 @@ module sequencer (
     // on their lines from the end of one access until the end of compensation,
     // so each holds its line's compensated level. Only the reference line's
     // dummy rises again with fx.
-    logic [3:0] equalize_group;
-    logic [3:0] isolate_group;
     logic [3:0] offset_group;
     logic [3:0] word_group;
     logic [3:0] dummy_group;
     logic [3:0] sense_group;
-    logic [3:0] separate_group;
     logic [3:0] column_group;
 
     always_comb begin
-        equalize_group = equalize_window ? group_select : 4'd0;
-        isolate_group  = isolate_window ? group_select : 4'd0;
         offset_group   = offset_window ? group_select : 4'd0;
         word_group     = word_window ? group_select : 4'd0;
         dummy_group    = dummy_window ? group_select : 4'd0;
         sense_group    = sense_window ? group_select : 4'd0;
-        separate_group = separate_window ? group_select : 4'd0;
         column_group   = column_window ? group_select : 4'd0;
     end
 
@@ -149,12 +141,12 @@ module sequencer (
             csel         <= 4'd0;
             write_enable <= 1'b0;
         end else begin
-            wl           <= dummy_window ? row_select : 16'd0;
+            wl           <= dummy_window ? 16'd1 << row : 16'd0;
             fx           <= word_group;
             oc           <= offset_group;
             bias         <= offset_group;
-            dwl_bl       <= ~dummy_group | (odd_row ? word_group : 4'd0);
-            dwl_blb      <= ~dummy_group | (odd_row ? 4'd0 : word_group);
+            dwl_bl       <= ~dummy_group | (row[0] ? word_group : 4'd0);
+            dwl_blb      <= ~dummy_group | (row[0] ? 4'd0 : word_group);
             sense        <= sense_group;
             csel         <= column_group;
             write_enable <= drive_window;
@@ -162,27 +154,27 @@ module sequencer (
     end
 
     // FALLING-EDGE OUTPUTS
-    // Each is computed a half cycle early in a rising-edge register and only
-    // re-timed on the falling edge, so no logic sits in a half-cycle path.
-    // sep starts the restore at 13 ns, half a cycle after sense and before the
-    // drivers alone have pulled both lines down, and ends at 17 ns, after
-    // the word line has closed on the restored level.
-    logic [3:0] eq_early;
-    logic [3:0] iso_early;
-    logic [3:0] sep_early;
-    logic       strobe_early;
+    // Each window is registered half a cycle early, once for all four groups,
+    // so only the group gating sits in the half-cycle path. sep starts the
+    // restore at 13 ns, half a cycle after sense and before the drivers alone
+    // have pulled both lines down, and ends at 17 ns, after the word line has
+    // closed on the restored level.
+    logic equalize_early;
+    logic isolate_early;
+    logic separate_early;
+    logic strobe_early;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            eq_early     <= 4'hf;
-            iso_early    <= 4'hf;
-            sep_early    <= 4'd0;
-            strobe_early <= 1'b0;
+            equalize_early <= 1'b0;
+            isolate_early  <= 1'b0;
+            separate_early <= 1'b0;
+            strobe_early   <= 1'b0;
         end else begin
-            eq_early     <= ~equalize_group;
-            iso_early    <= ~isolate_group;
-            sep_early    <= separate_group;
-            strobe_early <= strobe_window;
+            equalize_early <= equalize_window;
+            isolate_early  <= isolate_window;
+            separate_early <= separate_window;
+            strobe_early   <= strobe_window;
         end
     end
 
@@ -193,9 +185,9 @@ module sequencer (
             sep    <= 4'd0;
             strobe <= 1'b0;
         end else begin
-            eq     <= eq_early;
-            iso    <= iso_early;
-            sep    <= sep_early;
+            eq     <= equalize_early ? ~group_select : 4'hf;
+            iso    <= isolate_early ? ~group_select : 4'hf;
+            sep    <= separate_early ? group_select : 4'd0;
             strobe <= strobe_early;
         end
     end

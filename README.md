@@ -13,7 +13,7 @@ timing, every row of the specification with its figure and the main curves.
                                  |
                         +--------v---------+
                         |    sequencer     |   SystemVerilog, in ngspice through d_cosim
-                        +--------+---------+
+                        +--------+---------+   (routed kit cells in the power bench)
                                  |  kit buffers
           +----------------------+----------------------------------+
           |                                                         |
@@ -100,7 +100,9 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 6003ebf (`signoff
-run` on signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by layout/sense_strip.py and
+run` on signoff/kappa.toml and signoff/strip.toml), except where a row names the `signoff sim` run
+of its bench, runs of this change, which holds the sequencer of today's RTL and flow and the power bench with
+that sequencer in kit cells. The sense strip is drawn by layout/sense_strip.py and
 simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
 whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
 The worst value over the corners and samples of each row is given. The datasheet carries the same
@@ -120,14 +122,14 @@ pass (design notes, sensitivity landing under group activation); its figures bel
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
 | retention_one | at least 0.85 V | 0.988 V | ss_cold | macro, extracted strip | retention |
 | retention_zero | at most 0.2 V | 0.116 V | fs_hot | macro, extracted strip | retention |
-| read_power | at most 150 uW | 120.5 uW | tt | macro, extracted strip | power |
+| read_power | at most 150 uW | 1737 uW, 1617 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells (`signoff sim`, runs of this change) | power |
 | model_signal | at most 10 % | 4.39 % | ff_hot | model against the transistors | model |
 | model_margin | at least 40 mV | 91.7 mV (the zero) | fs_hot | model | model |
-| sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25708 checks | | RTL in Icarus | logic |
+| sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25708 checks (also `signoff sim`, runs of this change) | | RTL in Icarus | logic |
 | sequencer_reset | 0 unknown outputs | 0 | | RTL in Icarus | reset |
-| sequencer_setup | at least 0 ns | 0.054 ns (slow library) | | routed sequencer | flow |
-| sequencer_hold | at least 0 ns | 0.048 ns | | routed sequencer | flow |
-| sequencer_route | 0 | 0 | | routed sequencer | flow |
+| sequencer_setup | at least 0 ns | 0.065 ns (slow library, `signoff sim`, runs of this change) | | routed sequencer | flow |
+| sequencer_hold | at least 0 ns | 0.034 ns (fast library, `signoff sim`, runs of this change) | | routed sequencer | flow |
+| sequencer_route | 0 | 0 (`signoff sim`, runs of this change) | | routed sequencer | flow |
 
 The project's own rows:
 
@@ -137,10 +139,11 @@ The project's own rows:
 | ripple_at_pins | at least 60 mV | 267.5 mV | ss_cold | ripple |
 | held_one_signal | at least 100 mV | 133.6 mV under the bounded output skew | ss_cold | retention |
 | held_zero_signal | at least 60 mV | 70.6 mV under the bounded output skew | fs_hot | retention |
+| power_read_errors | 0 bits | 0 bits in three words (`signoff sim`, runs of this change) | tt | power |
 | startup_lines_low | at most 0.3 V | 0.116 V (local word lines and oc; fx up to 0.549 V) | ss_cold | startup |
 | shifter_energy | at most 0.05 pJ | 0.076 pJ (missed, pending) | tt | shifter |
 | shifter_rise, shifter_fall | at most 0.5 ns into 20 fF | 0.465 and 0.469 ns | fs_hot | shifter |
-| sequencer_output_spread | at most 0.25 ns | 0.157 ns (slow library) | | flow |
+| sequencer_output_spread | at most 0.25 ns | 0.171 ns (slow library, `signoff sim`, runs of this change) | | flow |
 | chain_k | at most 1.4 | 1.335 (`signoff sim`, schematic) | fs_hot | chain |
 | chain_wl_to_sense | at least 1.0 ns | 1.07 ns (`signoff sim`, schematic) | sf_cold | chain |
 | chain_empty | at most 1.5 ns | 1.24 ns (`signoff sim`, schematic) | ss_cold | chain |
@@ -148,12 +151,13 @@ The project's own rows:
 | strip_tie_distance (strip.toml) | at most 20 um | 10.66 um | | rules |
 | strip_wide_spacing (strip.toml) | 0 | 0 | | rules |
 
-The routed sequencer's outputs switch 0.25 to 0.75 ns after their clock edges, inside the 0.2 to
-0.8 ns window of its constraints, and within 0.157 ns of each other at the slow library, against
-the 0.25 ns that the constraints allow at one library corner. The rows and retention benches apply
-that bound at every corner (the global row lines, fx, eq, oc, the footer bias, csel and the write
-lines 0.25 ns after the others), and the checkerboard, ripple and power benches keep every line
-0.2 ns after its edge.
+The routed sequencer's outputs switch 0.23 to 0.74 ns after their clock edges, inside the 0.2 to
+0.8 ns window of its constraints, and within 0.171 ns of each other at the slow library, against
+the 0.25 ns that the constraints allow at one library corner (`signoff sim` of the flow bench,
+runs of this change). The rows and retention benches apply that bound at every corner (the global row lines, fx,
+eq, oc, the footer bias, csel and the write lines 0.25 ns after the others), the checkerboard and
+ripple benches keep every line 0.2 ns after its edge, and the power bench runs the routed cells
+themselves.
 
 The model bench prints, at every corner, the model's and the transistors' signal after the hold (the
 model within 3.1 to 4.4 %), C_S of 16.4 to 19.8 fF, C_B of 55 to 68 fF, the stored fraction of a
@@ -201,28 +205,36 @@ abut. The strip passes the kit's DRC deck with zero errors and matches its schem
 
 ## Power
 
-The power bench meters every block's supply pins (kappa_core gives each function its own vdd or
-vpp pin, and kappa_macro ties them) and the charge that each vpp line's driver delivers. It reads
-rows 0 to 4 in groups 0 to 3 in turn and averages the last four reads. Energy of one read at tt,
-50 MHz, from the CI run at 6003ebf, against the plan's budget for group activation with the lean
-shifter:
+The power bench runs the routed sequencer as kit standard cells on transistors (`make cells`
+converts the flow's final netlist, clock tree and routed wire capacitance with flow/spice_netlist.py)
+on the macro's vdd, in the same run as the analog part. It meters every block's supply pins
+(kappa_core gives each function its own vdd or vpp pin, and kappa_macro ties them) and the charge
+that each vpp line's driver delivers. It reads rows 0 to 2 in groups 0 to 2, checks the three
+words, and averages the last two reads. Energy of one read at tt, 50 MHz, from `signoff sim` of the
+power bench at the commit that added it:
 
-| Item | pJ an access | Budget (pJ) |
-|---|---|---|
-| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.624 | 0.53 |
-| shifters' own energy from vpp (7 shifter cycles) | 0.497 | 0.40 |
-| latches and restore (4 pairs) | 0.384 | 0.36 |
-| footer driver | 0.169 | 0.17 |
-| divider and charge returns | 0.083 | 0.10 |
-| kit buffers, column muxes, shifters' vdd, data lines | 0.647 | 0.83 |
-| bench's output load | 0.006 | |
-| total | 2.410 (120.5 uW) | 2.39 (120 uW) |
+| Item | pJ an access |
+|---|---|
+| sequencer in kit cells, with its clock tree and routed wires | 32.34 |
+| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.625 |
+| shifters' own energy from vpp (7 shifter cycles) | 0.503 |
+| latches and restore (4 pairs) | 0.363 |
+| footer driver | 0.170 |
+| divider and charge returns | 0.078 |
+| kit buffers, column muxes, shifters' vdd, data lines | 0.650 |
+| bench's output load | 0.008 |
+| total | 34.74 (1737 uW) |
 
-That is 120.5 uW against the 150 uW of the specification. doc/energy.rst gives each vpp line's
-load, its floor (C times vpp squared), its measured energy and its shifters' share. The
-shifters' own energy (0.076 pJ a cycle at tt into 1 fF on the shifter bench) is over the 0.05 pJ
-that the budget assumed, and its row stays pending with the attempts in doc/design_notes.rst.
-The sequencer's own power is not simulated.
+read_power is missed: 1737 uW against the 150 uW of the specification, and it stays in
+signoff/pending. The analog part alone takes 119.8 uW. The sequencer runs ten cycles of its 500 MHz
+clock an access, and its 78 flip-flops and its clock tree take their energy at every edge whether
+a line changes or not. The flip-flops that the sequencer had before (100, with buf_8 clock leaves)
+took 2486 uW on the same bench. doc/design_notes.rst gives the attempts, and the self-timed
+access, which times an access from a delay chain that one clock edge starts, is what meets the
+limit. doc/energy.rst gives each vpp line's load, its floor (C times vpp squared), its measured
+energy and its shifters' share. The shifters' own energy (0.076 pJ a cycle at tt into 1 fF on the
+shifter bench) is over the 0.05 pJ that the budget assumed, and its row stays pending with the
+attempts in doc/design_notes.rst.
 
 ## Sign-off
 
@@ -240,6 +252,8 @@ make test               # build, then the unit tests
 make logic              # the sequencer's self-checking testbench in Icarus
 make reset              # the sequencer's reset test in Icarus
 make flow               # the sequencer through the kit's stock OpenROAD flow, slack and violations
+make cells              # the routed sequencer as kit cells for the power bench (runs the flow)
+make sequencer-picture  # doc/sequencer_clock_tree.png, the routed clock nets that make cells draws
 make model-sweep        # failure probability over supply and temperature, doc/model_sweep.rst
 make plots RUN=DIR      # the datasheet's plots from a signoff run folder
 make layout             # the sense strip's GDS in build/layout
@@ -264,12 +278,13 @@ to its CPU time).
 | offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 22 to 45 s | 23.1 min |
 | retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 2.6 to 3.2 min | 14.2 min |
 | startup, 5 corners, whole macro | 5 | none | 1.3 to 1.4 min | 6.8 min |
-| power, tt | 1 | 5 | 2.9 min | 2.9 min |
+| power, tt, sequencer in kit cells (`signoff sim`, runs of this change) | 1 | 3 | 23.3 min | 23.3 min |
 | model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 29 to 30 s | 2.5 min |
 | access, one group, 5 corners | 5 | 3 | 11 to 14 s | 1.0 min |
 | shifter, 5 corners | 5 | none | 3 s | 0.2 min |
 | chain, 5 corners (added after that run) | 5 | two starts of one chain and its replica | about 10 s | about 0.8 min (`signoff sim`) |
 | flow, routed sequencer (2 cores) | 1 | none | 68 s | 1.1 min (wall) |
+| build, the flow again for the power bench's cells (2 cores, `make cells`) | 1 | none | about 90 s | 1.5 min (wall) |
 | logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 3 to 4 s | 0.1 min |
 | planted faults (startup, model and logic rows again) | 3 | as their benches | | 3.9 min (wall) |
 
@@ -289,7 +304,7 @@ simulates five accesses instead of eight. The sensitivity bench's finer second p
 | layout/ | the KLayout script of the sense strip, its picture script and the project's own rule measurement |
 | benches/ | one ngspice deck a bench, with its shared fixtures and the read-back script |
 | model/ | the Python model of the macro's errors and noise, its bench and its sweep |
-| flow/ | the sequencer's configuration, constraints and timing script for the kit's stock OpenROAD flow |
+| flow/ | the sequencer's configuration, constraints and timing script for the kit's stock OpenROAD flow, and the converter of its routed netlist into kit cells for the power bench |
 | tb/ | the sequencer's testbench and reset test, with the behavioural array, the timing table checker and their run script |
 | tests/ | pytest tests, with faults/ for planted faults |
 | signoff/ | kappa.toml, the locked kappa.limits.toml, strip.toml for the drawn strip, and pending |
