@@ -722,7 +722,9 @@ benches do. The routed sequencer takes its inputs only up to 0.6 ns after an edg
 and phase registers caught that edge while its request registers did not. The first read then
 opened no group (100 flip-flops) or the wrong one (78), and 18 and 2 of 20 bits read wrong. The
 bench now releases reset before the 2 ns edge with enable low and changes every request input
-0.5 ns after an edge.
+0.5 ns after an edge. When the bench was cut to three reads, its address bit 3 was tied to vss by
+mistake, so the third read opened row 0 of group 2 and read 0000 where its word was 0101; the
+sequencer's cells alone, with the bit driven, raised row line 2 on time.
 
 With the sequencer as it stood, 100 flip-flops on the free-running 500 MHz clock behind a buf_16
 root and sixteen buf_8 leaves, the bench gave 2486 uW at tt, 47.3 pJ of it an access in the

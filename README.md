@@ -100,9 +100,9 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 6003ebf (`signoff
-run` on signoff/kappa.toml and signoff/strip.toml), except where a row names the `signoff sim` run
-of its bench, runs of this change, which holds the sequencer of today's RTL and flow and the power bench with
-that sequencer in kit cells. The sense strip is drawn by layout/sense_strip.py and
+run` on signoff/kappa.toml and signoff/strip.toml), except the rows that name `signoff sim` runs at
+b553393, which hold the sequencer of today's RTL and flow and the power bench with that sequencer
+in kit cells. The sense strip is drawn by layout/sense_strip.py and
 simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
 whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
 The worst value over the corners and samples of each row is given. The datasheet carries the same
@@ -122,14 +122,14 @@ pass (design notes, sensitivity landing under group activation); its figures bel
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
 | retention_one | at least 0.85 V | 0.988 V | ss_cold | macro, extracted strip | retention |
 | retention_zero | at most 0.2 V | 0.116 V | fs_hot | macro, extracted strip | retention |
-| read_power | at most 150 uW | 1737 uW, 1617 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells (`signoff sim`, runs of this change) | power |
+| read_power | at most 150 uW | 1737 uW, 1617 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells (`signoff sim` at b553393, README, Power) | power |
 | model_signal | at most 10 % | 4.39 % | ff_hot | model against the transistors | model |
 | model_margin | at least 40 mV | 91.7 mV (the zero) | fs_hot | model | model |
-| sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25708 checks (also `signoff sim`, runs of this change) | | RTL in Icarus | logic |
+| sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25708 checks (also `signoff sim`, runs at b553393) | | RTL in Icarus | logic |
 | sequencer_reset | 0 unknown outputs | 0 | | RTL in Icarus | reset |
-| sequencer_setup | at least 0 ns | 0.065 ns (slow library, `signoff sim`, runs of this change) | | routed sequencer | flow |
-| sequencer_hold | at least 0 ns | 0.034 ns (fast library, `signoff sim`, runs of this change) | | routed sequencer | flow |
-| sequencer_route | 0 | 0 (`signoff sim`, runs of this change) | | routed sequencer | flow |
+| sequencer_setup | at least 0 ns | 0.065 ns (slow library, `signoff sim`, runs at b553393) | | routed sequencer | flow |
+| sequencer_hold | at least 0 ns | 0.034 ns (fast library, `signoff sim`, runs at b553393) | | routed sequencer | flow |
+| sequencer_route | 0 | 0 (`signoff sim`, runs at b553393) | | routed sequencer | flow |
 
 The project's own rows:
 
@@ -139,11 +139,11 @@ The project's own rows:
 | ripple_at_pins | at least 60 mV | 267.5 mV | ss_cold | ripple |
 | held_one_signal | at least 100 mV | 133.6 mV under the bounded output skew | ss_cold | retention |
 | held_zero_signal | at least 60 mV | 70.6 mV under the bounded output skew | fs_hot | retention |
-| power_read_errors | 0 bits | 0 bits in three words (`signoff sim`, runs of this change) | tt | power |
+| power_read_errors | 0 bits | not yet measured on the fixed bench: 2 bits before the fix of address bit 3 (README, Power) | tt | power |
 | startup_lines_low | at most 0.3 V | 0.116 V (local word lines and oc; fx up to 0.549 V) | ss_cold | startup |
 | shifter_energy | at most 0.05 pJ | 0.076 pJ (missed, pending) | tt | shifter |
 | shifter_rise, shifter_fall | at most 0.5 ns into 20 fF | 0.465 and 0.469 ns | fs_hot | shifter |
-| sequencer_output_spread | at most 0.25 ns | 0.171 ns (slow library, `signoff sim`, runs of this change) | | flow |
+| sequencer_output_spread | at most 0.25 ns | 0.171 ns (slow library, `signoff sim`, runs at b553393) | | flow |
 | chain_k | at most 1.4 | 1.335 (`signoff sim`, schematic) | fs_hot | chain |
 | chain_wl_to_sense | at least 1.0 ns | 1.07 ns (`signoff sim`, schematic) | sf_cold | chain |
 | chain_empty | at most 1.5 ns | 1.24 ns (`signoff sim`, schematic) | ss_cold | chain |
@@ -154,7 +154,7 @@ The project's own rows:
 The routed sequencer's outputs switch 0.23 to 0.74 ns after their clock edges, inside the 0.2 to
 0.8 ns window of its constraints, and within 0.171 ns of each other at the slow library, against
 the 0.25 ns that the constraints allow at one library corner (`signoff sim` of the flow bench,
-runs of this change). The rows and retention benches apply that bound at every corner (the global row lines, fx,
+runs at b553393). The rows and retention benches apply that bound at every corner (the global row lines, fx,
 eq, oc, the footer bias, csel and the write lines 0.25 ns after the others), the checkerboard and
 ripple benches keep every line 0.2 ns after its edge, and the power bench runs the routed cells
 themselves.
@@ -211,7 +211,9 @@ on the macro's vdd, in the same run as the analog part. It meters every block's 
 (kappa_core gives each function its own vdd or vpp pin, and kappa_macro ties them) and the charge
 that each vpp line's driver delivers. It reads rows 0 to 2 in groups 0 to 2, checks the three
 words, and averages the last two reads. Energy of one read at tt, 50 MHz, from `signoff sim` of the
-power bench at the commit that added it:
+power bench on the tree of b553393 before the fix of its address bit 3, which was tied low, so the
+third read opened row 0 of group 2 instead of row 2 and read 0000. The CI run of b553393 runs the
+fixed bench:
 
 | Item | pJ an access |
 |---|---|
@@ -278,7 +280,7 @@ to its CPU time).
 | offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 22 to 45 s | 23.1 min |
 | retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 2.6 to 3.2 min | 14.2 min |
 | startup, 5 corners, whole macro | 5 | none | 1.3 to 1.4 min | 6.8 min |
-| power, tt, sequencer in kit cells (`signoff sim`, runs of this change) | 1 | 3 | 23.3 min | 23.3 min |
+| power, tt, sequencer in kit cells (`signoff sim` at b553393, other runs sharing the cores) | 1 | 3 | 23.3 min | 23.3 min |
 | model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 29 to 30 s | 2.5 min |
 | access, one group, 5 corners | 5 | 3 | 11 to 14 s | 1.0 min |
 | shifter, 5 corners | 5 | none | 3 s | 0.2 min |
