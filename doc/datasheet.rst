@@ -358,8 +358,8 @@ signoff prints "on the schematic" for every row of this configuration, which jud
 macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
 layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
 with estimated wire loads. That run's power bench metered the analog part alone (120.5 uW at tt).
-With the routed sequencer in kit cells on the macro's vdd, read_power is missed at 1737 uW
-(``signoff sim`` of the power bench at b553393, README, Power), 1617 uW of it in the sequencer, and it stays pending
+With the routed sequencer in kit cells on the macro's vdd, read_power is missed at 1739 uW
+(``signoff sim`` of the power bench at ee20cb3), 1619 uW of it in the sequencer, and it stays pending
 (README, Power). The own row shifter_energy is missed
 (0.076 pJ against 0.05 pJ) and stays pending with its attempts. One sample at sf_cold missed the own
 rows on the applied sensitivity signal (23.97 and 26.05 mV) in this run; the bench's second

@@ -745,7 +745,7 @@ scratch deck's energy an access at tt and the flow's figures at the slow library
   flow/clock_leaves.tcl sets the sixteen leaves to buf_2, which gives 32.5 pJ (12.2 clock tree).
   buf_4 leaves gave 34.5 pJ, a buf_8 root with buf_2 leaves 31.9 pJ with 0.032 ns of setup slack,
   and a tree of buf_4 throughout missed setup by 0.061 ns. This one is kept: setup 0.065 ns, hold
-  0.034 ns, spread 0.171 ns, and the power bench gives 1737 uW at tt, 32.3 pJ an access in the
+  0.034 ns, spread 0.171 ns, and the power bench gives 1739 uW at tt, 32.3 pJ an access in the
   sequencer.
 - Attempt 3, one register a line shared by the four groups, each line one gate from that register
   and the decoded row or group: 37 flip-flops and 22.2 pJ with the stock tree. The gate puts the

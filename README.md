@@ -122,7 +122,7 @@ pass (design notes, sensitivity landing under group activation); its figures bel
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
 | retention_one | at least 0.85 V | 0.988 V | ss_cold | macro, extracted strip | retention |
 | retention_zero | at most 0.2 V | 0.116 V | fs_hot | macro, extracted strip | retention |
-| read_power | at most 150 uW | 1737 uW, 1617 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells (`signoff sim` at b553393, README, Power) | power |
+| read_power | at most 150 uW | 1739 uW, 1619 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells (`signoff sim` at ee20cb3) | power |
 | model_signal | at most 10 % | 4.39 % | ff_hot | model against the transistors | model |
 | model_margin | at least 40 mV | 91.7 mV (the zero) | fs_hot | model | model |
 | sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25708 checks (also `signoff sim`, runs at b553393) | | RTL in Icarus | logic |
@@ -139,7 +139,7 @@ The project's own rows:
 | ripple_at_pins | at least 60 mV | 267.5 mV | ss_cold | ripple |
 | held_one_signal | at least 100 mV | 133.6 mV under the bounded output skew | ss_cold | retention |
 | held_zero_signal | at least 60 mV | 70.6 mV under the bounded output skew | fs_hot | retention |
-| power_read_errors | 0 bits | not yet measured on the fixed bench: 2 bits before the fix of address bit 3 (README, Power) | tt | power |
+| power_read_errors | 0 bits | 0 bits in three words (`signoff sim` at ee20cb3) | tt | power |
 | startup_lines_low | at most 0.3 V | 0.116 V (local word lines and oc; fx up to 0.549 V) | ss_cold | startup |
 | shifter_energy | at most 0.05 pJ | 0.076 pJ (missed, pending) | tt | shifter |
 | shifter_rise, shifter_fall | at most 0.5 ns into 20 fF | 0.465 and 0.469 ns | fs_hot | shifter |
@@ -211,23 +211,21 @@ on the macro's vdd, in the same run as the analog part. It meters every block's 
 (kappa_core gives each function its own vdd or vpp pin, and kappa_macro ties them) and the charge
 that each vpp line's driver delivers. It reads rows 0 to 2 in groups 0 to 2, checks the three
 words, and averages the last two reads. Energy of one read at tt, 50 MHz, from `signoff sim` of the
-power bench on the tree of b553393 before the fix of its address bit 3, which was tied low, so the
-third read opened row 0 of group 2 instead of row 2 and read 0000. The CI run of b553393 runs the
-fixed bench:
+power bench at ee20cb3:
 
 | Item | pJ an access |
 |---|---|
-| sequencer in kit cells, with its clock tree and routed wires | 32.34 |
-| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.625 |
-| shifters' own energy from vpp (7 shifter cycles) | 0.503 |
-| latches and restore (4 pairs) | 0.363 |
+| sequencer in kit cells, with its clock tree and routed wires | 32.39 |
+| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.622 |
+| shifters' own energy from vpp (7 shifter cycles) | 0.504 |
+| latches and restore (4 pairs) | 0.354 |
 | footer driver | 0.170 |
 | divider and charge returns | 0.078 |
-| kit buffers, column muxes, shifters' vdd, data lines | 0.650 |
-| bench's output load | 0.008 |
-| total | 34.74 (1737 uW) |
+| kit buffers, column muxes, shifters' vdd, data lines | 0.662 |
+| bench's output load | 0.006 |
+| total | 34.78 (1739 uW) |
 
-read_power is missed: 1737 uW against the 150 uW of the specification, and it stays in
+read_power is missed: 1739 uW against the 150 uW of the specification, and it stays in
 signoff/pending. The analog part alone takes 119.8 uW. The sequencer runs ten cycles of its 500 MHz
 clock an access, and its 78 flip-flops and its clock tree take their energy at every edge whether
 a line changes or not. The flip-flops that the sequencer had before (100, with buf_8 clock leaves)
@@ -280,7 +278,7 @@ to its CPU time).
 | offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 22 to 45 s | 23.1 min |
 | retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 2.6 to 3.2 min | 14.2 min |
 | startup, 5 corners, whole macro | 5 | none | 1.3 to 1.4 min | 6.8 min |
-| power, tt, sequencer in kit cells (`signoff sim` at b553393, other runs sharing the cores) | 1 | 3 | 23.3 min | 23.3 min |
+| power, tt, sequencer in kit cells (`signoff sim` at ee20cb3, with a CI run sharing the cores) | 1 | 3 | 26 min | 26 min |
 | model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 29 to 30 s | 2.5 min |
 | access, one group, 5 corners | 5 | 3 | 11 to 14 s | 1.0 min |
 | shifter, 5 corners | 5 | none | 3 s | 0.2 min |
