@@ -1,9 +1,9 @@
 * the macro's line drivers for one column group
-* The group's lines are eq_line, iso, oc, fx, dwl_bl, dwl_blb, fg, sepb, vbl, csel0 to csel3,
-* write_enable, wd0, strobe and data_out. The deck drives eq_in, iso_in, oc_in, fx_in, bias_in,
-* sense_in and sep_in (benches/group_phases.spice), drives each row that it reads through row_drive,
-* ties the row lines that it does not read to vpp, and drives dwl_bl_in, dwl_blb_in, csel_in0,
-* write_enable_in, wd_in0 and strobe_in.
+* The group's lines are eq_line, iso, oc, fx, dwl_bl, dwl_blb, fg, sepb, vbl, csel0, write_enable,
+* wd0 and strobe, which a column mux (benches/group_mux.spice) or the deck's own muxes take. The deck
+* drives eq_in, iso_in, oc_in, fx_in, bias_in, sense_in and sep_in (benches/group_phases.spice),
+* drives each row that it reads through row_drive, ties the row lines that it does not read to vpp,
+* and drives dwl_bl_in, dwl_blb_in, csel_in0, write_enable_in, wd_in0 and strobe_in.
 
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}
@@ -19,19 +19,6 @@ xbuf_strobe strobe strobe_in vdd vss sg13g2_buf_2
 xbuf_wd0 wd0 wd_in0 vdd vss sg13g2_buf_1
 xdivider vbl vdd vss vbl_divider
 xwire_vbl vbl vss cparasitic C=15f
-rcsel1 csel1 vss 1
-rcsel2 csel2 vss 1
-rcsel3 csel3 vss 1
-
-* COLUMN MUX
-* One mux takes the group's four columns, so every bitline carries one mux input as in the macro,
-* where mux i takes column i of each group.
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 csel0 csel1 csel2 csel3 write_enable wd0 strobe data_out vdd vss column_mux
-
-* LOAD OF THE OTHER MUXES
-* strobe reaches all four muxes, estimated.
-xload_strobe strobe vss cparasitic C=15f
-xload_out load_out data_out vdd vss sg13g2_inv_1
 
 * ROW DRIVER
 * Global row line as in the macro, with the gate load of the other three groups' sub-word drivers.

@@ -39,6 +39,7 @@ rdwl_blb dwl_blb_source dwl_blb_in 50
 
 .include benches/group_phases.spice
 .include benches/group_drive.spice
+.include benches/group_mux.spice
 
 * COLUMNS, LATCHES, EQUALIZERS AND CHARGE RETURN
 * The group is laid out flat here, so that the latch under test is instantiated by this deck.

@@ -17,6 +17,7 @@ MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 BEFORE_WORD_LINE = 10.2e-9
 BEFORE_SENSE = 12.2e-9
 SECOND_ACCESS = 5020e-9
+MACRO_SECOND_ACCESS = 5424e-9
 RESTORED = 19e-9
 
 # CHARGE STEPS
@@ -89,8 +90,16 @@ def main():
     k, coupling = equations.transfer_fit(relative_level(2, 0.0), signal(2, 0.0), relative_level(3, 0.0), signal(3, 0.0))
     one_ref = waveforms.value_at(group, "v(bl0)", SECOND_ACCESS + BEFORE_WORD_LINE)
     zero_ref = waveforms.value_at(group, "v(bl1)", SECOND_ACCESS + BEFORE_WORD_LINE)
-    one_transistor = signal(0, SECOND_ACCESS)
-    zero_transistor = -signal(1, SECOND_ACCESS)
+
+    # MACRO READ
+    # The transistor figure is the read after the hold as the macro makes it: csel opens the column
+    # onto the data line, vbl carries the idle groups, and the late lines shorten word line to sense.
+    read = waveforms.read_table(simulate("read", "read.txt"), lines)
+    one_transistor = waveforms.pair_signal(read, "v(bl0)", "v(blb0)",
+                                           MACRO_SECOND_ACCESS + BEFORE_WORD_LINE, MACRO_SECOND_ACCESS + BEFORE_SENSE)
+    zero_transistor = -waveforms.pair_signal(read, "v(bl1)", "v(blb1)",
+                                             MACRO_SECOND_ACCESS + BEFORE_WORD_LINE,
+                                             MACRO_SECOND_ACCESS + BEFORE_SENSE)
 
     # HOLD
     hold = waveforms.read_table(

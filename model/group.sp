@@ -64,6 +64,7 @@ rwd wd_in0 vss 50
 rstrobe strobe_in vss 50
 
 .include benches/group_drive.spice
+.include benches/group_mux.spice
 
 * GROUP
 xgroup row_b0 row_b1 row_b2 row_b3 row_b4 row_b5 row_b6 row_b7 row_b8 row_b9 row_b10 row_b11 row_b12
