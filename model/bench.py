@@ -16,9 +16,9 @@ MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 # READ TIMING (s)
 BEFORE_WORD_LINE = 10.2e-9
 BEFORE_SENSE = 12.2e-9
-SECOND_ACCESS = 5020e-9
-MACRO_SECOND_ACCESS = 5424e-9
-RESTORED = 19e-9
+FIRST_ACCESS = 404e-9
+SECOND_ACCESS = 5424e-9
+RESTORED = 19e-9  # after the start of the access
 
 # CHARGE STEPS
 STEP_LENGTH = 0.45e-9  # each pwl pulse: 0.4 ns flat and two 50 ps edges
@@ -73,40 +73,36 @@ def simulate(name, output, parameters=None, replacements=None):
 def main():
     figures = {}
 
-    # GROUP READ
-    lines = ["v(bl0)", "v(blb0)", "v(bl1)", "v(blb1)",
-             "v(bl2)", "v(blb2)", "v(bl3)", "v(blb3)"]
-    cells = [f"v(xgroup.xcolumn{column}.s4)" for column in range(4)]
-    group = waveforms.read_table(simulate("group", "group.txt"), lines + cells)
+    # READ
+    # Row 0 of group 0 read as the macro reads it (model/read.sp), with a weak one in column 0 and a
+    # weak zero in column 1. The first read gives the transfer fit and the restored levels, the
+    # hold model the levels after 5 us, and the read after the hold the transistor figure.
+    lines = ["v(bl0)", "v(blb0)", "v(bl1)", "v(blb1)"]
+    cells = ["v(xgroup.xcolumn0.s0)", "v(xgroup.xcolumn1.s0)"]
+    read = waveforms.read_table(simulate("read", "read.txt"), lines + cells)
 
     def signal(column, start):
-        return waveforms.pair_signal(group, f"v(bl{column})", f"v(blb{column})",
+        return waveforms.pair_signal(read, f"v(bl{column})", f"v(blb{column})",
                                      start + BEFORE_WORD_LINE, start + BEFORE_SENSE)
 
     def relative_level(column, start):
         time = start + BEFORE_WORD_LINE
-        return waveforms.value_at(group, cells[column], time) - waveforms.value_at(group, f"v(bl{column})", time)
+        return waveforms.value_at(read, cells[column], time) - waveforms.value_at(read, f"v(bl{column})", time)
 
-    k, coupling = equations.transfer_fit(relative_level(2, 0.0), signal(2, 0.0), relative_level(3, 0.0), signal(3, 0.0))
-    one_ref = waveforms.value_at(group, "v(bl0)", SECOND_ACCESS + BEFORE_WORD_LINE)
-    zero_ref = waveforms.value_at(group, "v(bl1)", SECOND_ACCESS + BEFORE_WORD_LINE)
-
-    # MACRO READ
-    # The transistor figure is the read after the hold as the macro makes it: csel opens the column
-    # onto the data line, vbl carries the idle groups, and the late lines shorten word line to sense.
-    read = waveforms.read_table(simulate("read", "read.txt"), lines)
-    one_transistor = waveforms.pair_signal(read, "v(bl0)", "v(blb0)",
-                                           MACRO_SECOND_ACCESS + BEFORE_WORD_LINE, MACRO_SECOND_ACCESS + BEFORE_SENSE)
-    zero_transistor = -waveforms.pair_signal(read, "v(bl1)", "v(blb1)",
-                                             MACRO_SECOND_ACCESS + BEFORE_WORD_LINE,
-                                             MACRO_SECOND_ACCESS + BEFORE_SENSE)
+    k, coupling = equations.transfer_fit(relative_level(0, FIRST_ACCESS), signal(0, FIRST_ACCESS),
+                                         relative_level(1, FIRST_ACCESS), signal(1, FIRST_ACCESS))
+    one_ref = waveforms.value_at(read, "v(bl0)", SECOND_ACCESS + BEFORE_WORD_LINE)
+    zero_ref = waveforms.value_at(read, "v(bl1)", SECOND_ACCESS + BEFORE_WORD_LINE)
+    one_transistor = signal(0, SECOND_ACCESS)
+    zero_transistor = -signal(1, SECOND_ACCESS)
 
     # HOLD
+    restored = FIRST_ACCESS + RESTORED
     hold = waveforms.read_table(
         simulate("hold", "hold.txt", {
-            "one_start": waveforms.value_at(group, cells[0], RESTORED),
-            "zero_start": waveforms.value_at(group, cells[1], RESTORED),
-            "hold_time": SECOND_ACCESS + BEFORE_WORD_LINE - RESTORED}),
+            "one_start": waveforms.value_at(read, cells[0], restored),
+            "zero_start": waveforms.value_at(read, cells[1], restored),
+            "hold_time": SECOND_ACCESS + BEFORE_WORD_LINE - restored}),
         ["v(xone.s4)", "v(xzero.s4)"])
     held_one = hold["v(xone.s4)"][-1]
     held_zero = hold["v(xzero.s4)"][-1]
