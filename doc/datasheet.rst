@@ -257,8 +257,9 @@ model/ holds a model of the macro's errors and noise. It takes its parameters at
 block simulations in the same run (model/bench.py):
 
 - the bitline signal of a stored one and zero, k (V_held - V_ref) + V_coupling, with the transfer
-  ratio k and the residual word-line coupling fitted from a read of two known levels, the held
-  levels from a cell column held 5 us, and the compensated bitline level V_ref;
+  ratio k and the residual word-line coupling fitted from the first read of a weak one and a weak
+  zero, the held levels from a cell column held 5 us from the levels that read restored, and the
+  compensated bitline level V_ref before the next read;
 - the compensated offset, (1 - s) sigma_dVT, with s the measured stored fraction of a threshold
   difference, and the uncompensated offset, k ((C_B + C_N)/C_S + 1) sigma_dVT after "A Threshold
   Difference Compensating Sense Amplifier for High Density Dynamic MOS RAM's" (the conventional
@@ -268,9 +269,13 @@ block simulations in the same run (model/bench.py):
 - the failure probability of a read from the smaller signal over the combined offset and noise.
 
 The model is held to the transistors on the signal after the hold (model_signal) and to a 40 mV
-margin (model_margin) at every corner. The model bench of the CI run at 6003ebf gave the figures
-below, with the sense strip extracted and the stored fraction from the schematic latch. The
-transistor signal is read on the group itself after the same hold.
+margin (model_margin) at every corner. Its reads (model/read.sp) are those of the macro: row 0 of
+one group with csel opening the four columns onto their data lines while the latches restore, the
+other three groups on vbl, and the retention bench's output skew (row line, fx, eq, oc, bias and
+csel 0.25 ns late). The transistor signal is the read after the hold in the same deck. At fs_hot
+it comes within 1.9 mV of the whole macro: 72.5 mV for the held zero and 144.6 mV for the held one,
+against 70.6 and 143.5 mV from ``signoff sim`` of the retention bench at 79c2d2d. The figures below are from ``signoff sim`` of the model bench at e0296f0, with the sense strip
+extracted and the stored fraction from the schematic latch.
 
 .. list-table::
    :header-rows: 1
@@ -287,66 +292,66 @@ transistor signal is read on the group itself after the same hold.
      - Noise (uV, estimate)
      - log10 P(fail)
    * - tt
-     - 179.5 / 181.3
-     - 112.3 / 116.3
-     - 3.519
+     - 164.1 / 169.5
+     - 110.9 / 110
+     - 3.189
      - 18.11
      - 58.29
-     - 0.2665
+     - 0.2556
      - 0.5414
-     - 1.789 / 4.384
+     - 1.789 / 4.205
      - 502.4
-     - -795
+     - -776.2
    * - ss_cold
-     - 139 / 139.2
-     - 114.3 / 118.1
-     - 3.188
+     - 134.2 / 136.2
+     - 107.6 / 108.6
+     - 1.424
      - 19.85
      - 68.22
-     - 0.2658
-     - 0.3206
-     - 2.649 / 4.6
+     - 0.2598
+     - 0.3207
+     - 2.65 / 4.496
      - 433.9
-     - -395.8
+     - -350.7
    * - ff_hot
-     - 199.4 / 198.6
-     - 99.91 / 104.5
-     - 4.393
+     - 190.9 / 191.7
+     - 91.14 / 89.17
+     - 2.217
      - 16.38
      - 54.91
-     - 0.2461
+     - 0.2408
      - 0.6266
-     - 1.456 / 4.178
+     - 1.456 / 4.087
      - 635
-     - -861.2
+     - -717
    * - sf_cold
-     - 147.6 / 148.8
-     - 110.1 / 113.6
-     - 3.098
+     - 140.1 / 145.9
+     - 107.7 / 107.9
+     - 3.951
      - 18.11
      - 61.83
-     - 0.2581
+     - 0.2475
      - 0.4661
-     - 2.082 / 4.444
+     - 2.082 / 4.261
      - 440.6
-     - -583.5
+     - -558.3
    * - fs_hot
-     - 150 / 150.2
-     - 91.68 / 95.72
-     - 4.215
+     - 144.1 / 144.6
+     - 71.61 / 72.47
+     - 1.179
      - 18.12
      - 63.03
-     - 0.2559
+     - 0.2455
      - 0.477
-     - 2.04 / 4.47
+     - 2.04 / 4.29
      - 611.8
-     - -404.5
+     - -247.5
 
 The compensated offset at tt (1.79 mV) sits near the offset bench's 1.84 mV, and the model's
-uncompensated offset (4.38 mV) above the bench's 3.34 mV. With the footer line settled early, the
+uncompensated offset (4.20 mV) above the bench's 3.34 mV. With the footer line settled early, the
 pair stores 32 % of a threshold difference at ss_cold and 47 % at sf_cold, against 5 and 19 % before
-group activation. The failure probability is so small because the smallest signal (92 mV) is many
-times the combined sigma of offset and noise. doc/model_sweep.rst gives the same figures over supply
+group activation. The failure probability is so small because the smallest signal (72 mV, the held zero at fs_hot)
+is many times the combined sigma of offset and noise. doc/model_sweep.rst gives the same figures over supply
 and temperature at tt, from a run before group activation.
 
 Results

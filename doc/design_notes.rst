@@ -759,3 +759,33 @@ scratch deck's energy an access at tt and the flow's figures at the slow library
 read_power stays pending. A synchronous sequencer with a 1 ns grid clocks its phase state in
 every cycle: the 37 flip-flops of attempt 3 still take 22 pJ an access, against the 0.6 pJ that
 the limit leaves beside the analog part's 2.4 pJ. The self-timed access is the way to the limit.
+
+Model read as the macro makes it
+--------------------------------
+
+The model bench took the model's held levels and reference from a read of one group in which csel
+never opened, and compared the model with the read after the hold in that same deck, so
+model_signal was met (4.2 % at fs_hot). In the macro, csel opens the four columns onto their data
+lines, precharged to vdd, while the latches restore, and the low bitline takes part of that charge.
+At fs_hot the group read restored a weak zero to 0.066 V, where the retention bench's macro leaves
+0.116 V after the hold, and the model's held zero's signal of 91.7 mV stood 30 % above the
+retention bench's 70.6 mV.
+
+model/read.sp is the read as the macro makes it: row 0 of one group with four column muxes as in the
+macro, the other three groups equalized onto the same vbl, and the row line, fx, eq, oc, bias and
+csel 0.25 ns after the other lines, as the retention bench skews them. Its read after the hold
+became the bench's transistor figure first, with the model's inputs left on the old read, and
+model_signal came to 26.5 % at fs_hot and 12.0 % at ff_hot (``signoff sim`` of the model bench at
+7561b79). Two conditions moved its figures before it matched the macro. Started with vbl and every
+bitline at vdd/2, as the macro benches start them, vbl stood 18 mV above the macro's at the first
+read (0.507 against 0.489 V); the operating point now sets them, from vdd/2 as a first guess. With
+columns 2 and 3 at 0.9 and 0.1 of vdd for the transfer fit, the neighbouring line coupled 7 mV more
+into the zero's reference line before sense; those cells now start where the operating point leaves
+them, as in the retention bench, and the fit comes from the weak one and zero of the first read. The
+zero was restored to 0.102 V before both changes, 0.104 V after the first and 0.112 V after both,
+against 0.117 V in the retention bench. At fs_hot the deck then gave 72.5 and 144.6 mV for the held
+zero and one, against 70.6 and 143.5 mV from the retention bench (``signoff sim`` at 79c2d2d).
+
+The model now takes its fit, restored levels and reference from that deck's first read, and
+model_signal is 1.2 % at fs_hot and 4.0 % at worst (sf_cold); model_margin is 71.6 mV at fs_hot
+(``signoff sim`` of the model bench at e0296f0).

@@ -338,6 +338,12 @@ integration). E2, E4, E5, E9, E10 and E12 to E15 stay open with it.
      - read_power counted the analog part alone. With the routed sequencer in kit cells it is 2.49 mW.
      - 78 flip-flops and buf_2 clock leaves give 1.74 mW. The limit needs the self-timed access.
      - read_power (pending), power_read_errors
+   * - E16
+     - serious
+     - The model's held zero came from a group read in which csel never opens, 30 % above the
+       macro's read at fs_hot.
+     - The model reads as the macro does (model/read.sp): 1.2 % at fs_hot, 4.0 % at worst.
+     - model_signal, model_margin
    * - E11
      - serious
      - hv word-line devices do not track lv inverters at the cold corners, so one chain factor for

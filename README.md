@@ -123,8 +123,8 @@ pass (design notes, sensitivity landing under group activation); its figures bel
 | retention_one | at least 0.85 V | 0.988 V | ss_cold | macro, extracted strip | retention |
 | retention_zero | at most 0.2 V | 0.116 V | fs_hot | macro, extracted strip | retention |
 | read_power | at most 150 uW | 1739 uW, 1619 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells (`signoff sim` at ee20cb3) | power |
-| model_signal | at most 10 % | 4.39 % | ff_hot | model against the transistors | model |
-| model_margin | at least 40 mV | 91.7 mV (the zero) | fs_hot | model | model |
+| model_signal | at most 10 % | 3.95 % (`signoff sim` at e0296f0) | sf_cold | model against the read after the hold as the macro makes it | model |
+| model_margin | at least 40 mV | 71.6 mV, the held zero (`signoff sim` at e0296f0) | fs_hot | model | model |
 | sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25708 checks (also `signoff sim`, runs at b553393) | | RTL in Icarus | logic |
 | sequencer_reset | 0 unknown outputs | 0 | | RTL in Icarus | reset |
 | sequencer_setup | at least 0 ns | 0.065 ns (slow library, `signoff sim`, runs at b553393) | | routed sequencer | flow |
@@ -160,10 +160,14 @@ ripple benches keep every line 0.2 ns after its edge, and the power bench runs t
 themselves.
 
 The model bench prints, at every corner, the model's and the transistors' signal after the hold (the
-model within 3.1 to 4.4 %), C_S of 16.4 to 19.8 fF, C_B of 55 to 68 fF, the stored fraction of a
-threshold difference (0.32 at ss_cold to 0.63 at ff_hot), the compensated and uncompensated offsets
-(1.79 and 4.38 mV at tt against 1.84 and 3.34 mV from the offset bench), the kT/C noise of the pair
-as an estimate from .noise (434 to 635 uV) and the failure probability of a read. doc/model_sweep.rst
+model within 1.2 to 4.0 %, `signoff sim` at e0296f0), C_S of 16.4 to 19.8 fF, C_B of 55 to 68 fF, the
+stored fraction of a threshold difference (0.32 at ss_cold to 0.63 at ff_hot), the compensated and
+uncompensated offsets (1.79 and 4.20 mV at tt against 1.84 and 3.34 mV from the offset bench), the
+kT/C noise of the pair
+as an estimate from .noise (434 to 635 uV) and the failure probability of a read. Its transistor
+signal is the read after the hold as the macro makes it, csel opening the columns onto the data
+lines, the other groups on vbl and the retention bench's output skew (datasheet, Model).
+doc/model_sweep.rst
 gives the model over supply and temperature (make model-sweep, run at 457ac80, before group
 activation).
 
