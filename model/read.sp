@@ -137,14 +137,10 @@ xidle3 vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vss idle_
 + v(xidle3.xstrip.sap2)={vdd/2} v(xidle3.xstrip.sap3)={vdd/2} v(xidle3.xreturn.bucket)={vdd/2}
 
 .control
-save v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2)
-+ v(bl3) v(blb3) v(xgroup.xcolumn0.s0) v(xgroup.xcolumn1.s0) v(xgroup.xcolumn2.s0)
-+ v(xgroup.xcolumn3.s0) v(vbl) v(xgroup.wl0) v(data_out0) v(data_out1)
+save v(bl0) v(blb0) v(bl1) v(blb1) v(xgroup.xcolumn0.s0) v(xgroup.xcolumn1.s0)
 * The 1 ns step limit holds through the hold, and every phase edge is a breakpoint of its source.
 tran 20p 5442n 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata read.txt v(bl0) v(blb0) v(bl1) v(blb1) v(bl2)
-+ v(blb2) v(bl3) v(blb3) v(xgroup.xcolumn0.s0) v(xgroup.xcolumn1.s0)
-+ v(xgroup.xcolumn2.s0) v(xgroup.xcolumn3.s0) v(vbl) v(xgroup.wl0) v(data_out0) v(data_out1)
+wrdata read.txt v(bl0) v(blb0) v(bl1) v(blb1) v(xgroup.xcolumn0.s0) v(xgroup.xcolumn1.s0)
 .endc
