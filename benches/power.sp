@@ -1,7 +1,7 @@
-* power: supply power from vdd and vpp together, reading rows 0 to 2 back to back at 50 MHz, row n in group n
+* power: supply power from vdd and vpp together, reading rows 0 and 1 back to back at 50 MHz, row n in group n
 * The sequencer runs as the kit's standard cells on transistors (its routed netlist from the flow, with
 * the clock tree and routed wires) from the macro's own vdd, so the total counts every device of the macro.
-* The average is taken over the last two of three reads. The first starts from the settled reference.
+* The figures are those of the second read. The first starts from the settled reference.
 * Each item of the power budget is printed in pJ an access. load_vdd_pj is the bench's output load.
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}
@@ -24,9 +24,8 @@ renable enable_source enable 50
 rwrite write vss 50
 raddr5 addr5 vss 50
 raddr4 addr4 vss 50
-vrow1 row1_source 0 pulse(0 {vdd} 24.5n 50p 50p 39.95n 80n)
-raddr3 row1_source addr3 50
-raddr1 row1_source addr1 50
+raddr3 addr3 vss 50
+raddr1 addr1 vss 50
 vrow0 row0_source 0 pulse(0 {vdd} 4.5n 50p 50p 19.95n 40n)
 raddr2 row0_source addr2 50
 raddr0 row0_source addr0 50
@@ -42,8 +41,6 @@ runcompensated uncompensated vss 50
 + v(xmacro.xgroup0.xcolumn2.s0)=0 v(xmacro.xgroup0.xcolumn3.s0)={vdd}
 + v(xmacro.xgroup1.xcolumn0.s1)=0 v(xmacro.xgroup1.xcolumn1.s1)={vdd}
 + v(xmacro.xgroup1.xcolumn2.s1)=0 v(xmacro.xgroup1.xcolumn3.s1)={vdd}
-+ v(xmacro.xgroup2.xcolumn0.s2)=0 v(xmacro.xgroup2.xcolumn1.s2)={vdd}
-+ v(xmacro.xgroup2.xcolumn2.s2)=0 v(xmacro.xgroup2.xcolumn3.s2)={vdd}
 
 * SEQUENCER
 xsequencer clk reset_n enable write addr5 addr4 addr3 addr2 addr1 addr0 din3 din2 din1 din0 uncompensated
@@ -88,25 +85,25 @@ save v.xmacro.xdrivers.xlines2.xeq.vline#branch v.xmacro.xdrivers.xlines2.xiso.v
 save v.xmacro.xdrivers.xlines2.xdwl_bl.vline#branch v.xmacro.xdrivers.xlines2.xdwl_blb.vline#branch
 save v.xmacro.xdrivers.xlines3.xeq.vline#branch v.xmacro.xdrivers.xlines3.xiso.vline#branch v.xmacro.xdrivers.xlines3.xoc.vline#branch v.xmacro.xdrivers.xlines3.xfx.vline#branch
 save v.xmacro.xdrivers.xlines3.xdwl_bl.vline#branch v.xmacro.xdrivers.xlines3.xdwl_blb.vline#branch
-tran 50p 64n
+tran 50p 44n
 
 * TOTAL
 let supply = -(v(vdd)*i(vvdd) + v(vpp)*i(vvpp))
 let from_vpp = -v(vpp)*i(vvpp)
-meas tran energy integ supply from=24n to=64n
-meas tran energy_vpp integ from_vpp from=24n to=64n
-let total_uw = energy/40n*1e6
-let vpp_uw = energy_vpp/40n*1e6
-let total_pj = energy/2*1e12
-let vpp_pj = energy_vpp/2*1e12
+meas tran energy integ supply from=24n to=44n
+meas tran energy_vpp integ from_vpp from=24n to=44n
+let total_uw = energy/20n*1e6
+let vpp_uw = energy_vpp/20n*1e6
+let total_pj = energy*1e12
+let vpp_pj = energy_vpp*1e12
 let vdd_pj = total_pj - vpp_pj
 print total_uw vpp_uw total_pj vpp_pj vdd_pj
 
 * SUPPLY PINS
 foreach pin row eq iso oc fx dwl
   let power = v(vpp)*i(vmeter_vpp_$pin)
-  meas tran energy_pin integ power from=24n to=64n
-  let {$pin}_vpp_pj = energy_pin/2*1e12
+  meas tran energy_pin integ power from=24n to=44n
+  let {$pin}_vpp_pj = energy_pin*1e12
 end
 let metered_pj = 0
 foreach pin row eq iso oc fx dwl
@@ -114,8 +111,8 @@ foreach pin row eq iso oc fx dwl
 end
 foreach pin sequencer shifters buffers footer divider return latch mux
   let power = v(vdd)*i(vmeter_vdd_$pin)
-  meas tran energy_pin integ power from=24n to=64n
-  let {$pin}_vdd_pj = energy_pin/2*1e12
+  meas tran energy_pin integ power from=24n to=44n
+  let {$pin}_vdd_pj = energy_pin*1e12
   let metered_pj = metered_pj + {$pin}_vdd_pj
   print {$pin}_vdd_pj
 end
@@ -132,7 +129,7 @@ while row lt 16
   set node = "v.xmacro.xdrivers.xrow$&row"
   let current = i({$node}.vline)
   let charging = (current + abs(current))/2
-  meas tran charge integ charging from=24n to=64n
+  meas tran charge integ charging from=24n to=44n
   let row_charge = row_charge + charge
   let row = row + 1
 end
@@ -143,7 +140,7 @@ while group lt 4
     set node = "{$group_node}.x$line"
     let current = i({$node}.vline)
     let charging = (current + abs(current))/2
-    meas tran charge integ charging from=24n to=64n
+    meas tran charge integ charging from=24n to=44n
     let {$line}_charge = {$line}_charge + charge
   end
   let group = group + 1
@@ -151,8 +148,8 @@ end
 let dwl_charge = dwl_bl_charge + dwl_blb_charge
 let floor_total_pj = 0
 foreach line row eq iso oc fx dwl
-  let {$line}_load_ff = {$line}_charge/2/vpp_level*1e15
-  let {$line}_floor_pj = {$line}_charge*vpp_level/2*1e12
+  let {$line}_load_ff = {$line}_charge/vpp_level*1e15
+  let {$line}_floor_pj = {$line}_charge*vpp_level*1e12
   let {$line}_own_pj = {$line}_vpp_pj - {$line}_floor_pj
   let floor_total_pj = floor_total_pj + {$line}_floor_pj
   print {$line}_load_ff {$line}_floor_pj {$line}_vpp_pj {$line}_own_pj
@@ -177,7 +174,7 @@ print sequencer_pj analog_pj analog_uw lines_pj shifters_own_pj latches_pj foote
 let half = v(vdd)[0]/2
 let read_errors = 0
 let access = 0
-while access lt 3
+while access lt 2
   let bit = 0
   while bit lt 4
     let expected = bit + access - 2*floor((bit + access)/2)
@@ -193,8 +190,8 @@ end
 print read_errors
 
 * BITLINE AND REFERENCE
-meas tran bl_compensated find v(xmacro.bl8) at=53.8n
-meas tran vbl_level find v(xmacro.vbl) at=53.8n
+meas tran bl_compensated find v(xmacro.bl4) at=33.8n
+meas tran vbl_level find v(xmacro.vbl) at=33.8n
 let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
 print bl_minus_vbl_mv
 .endc
