@@ -56,7 +56,7 @@ vmeter_vdd_sequencer vdd vdd_sequencer 0
 .include build/cells/sequencer_cells.spice
 
 .control
-save v(vdd) v(vpp) i(vvdd) i(vvpp) v(xmacro.bl8) v(xmacro.vbl)
+save v(vdd) v(vpp) i(vvdd) i(vvpp) v(xmacro.bl4) v(xmacro.vbl)
 + v(data_out0) v(data_out1) v(data_out2) v(data_out3) i(vmeter_vdd_sequencer)
 + i(vmeter_vdd_shifters) i(vmeter_vdd_buffers) i(vmeter_vdd_footer) i(vmeter_vdd_divider)
 + i(vmeter_vdd_return) i(vmeter_vdd_latch) i(vmeter_vdd_mux) i(vmeter_vpp_row) i(vmeter_vpp_eq)
