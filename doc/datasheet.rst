@@ -350,9 +350,9 @@ extracted and the stored fraction from the schematic latch.
 The compensated offset at tt (1.79 mV) sits near the offset bench's 1.84 mV, and the model's
 uncompensated offset (4.20 mV) above the bench's 3.34 mV. With the footer line settled early, the
 pair stores 32 % of a threshold difference at ss_cold and 47 % at sf_cold, against 5 and 19 % before
-group activation. The failure probability is so small because the smallest signal (72 mV, the held zero at fs_hot)
-is many times the combined sigma of offset and noise. doc/model_sweep.rst gives the same figures over supply
-and temperature at tt, from a run before group activation.
+group activation. The failure probability is so small because the smallest signal (72 mV, the held
+zero at fs_hot) is many times the combined sigma of offset and noise. doc/model_sweep.rst gives the
+same figures over supply and temperature at tt (make model-sweep, run at f0a67ae).
 
 Results
 -------
@@ -363,9 +363,11 @@ signoff prints "on the schematic" for every row of this configuration, which jud
 macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
 layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
 with estimated wire loads. That run's power bench metered the analog part alone (120.5 uW at tt).
-With the routed sequencer in kit cells on the macro's vdd, read_power is missed at 1739 uW
-(``signoff sim`` of the power bench at ee20cb3), 1619 uW of it in the sequencer, and it stays pending
-(README, Power). The own row shifter_energy is missed
+With the routed sequencer in kit cells on the macro's vdd, read_power is missed at 1738 uW
+(``signoff sim`` of the power bench at 6f145f3), 1619 uW of it in the sequencer, and it stays pending
+(README, Power). The table's model rows come from the group read that the model bench used then,
+in which csel never opened; with the read as the macro makes it, model_signal is 3.95 % and
+model_margin 71.6 mV (Model, above). The own row shifter_energy is missed
 (0.076 pJ against 0.05 pJ) and stays pending with its attempts. One sample at sf_cold missed the own
 rows on the applied sensitivity signal (23.97 and 26.05 mV) in this run; the bench's second
 calibration pass now takes the counted pass's 20 ps steps, and the README gives the figures of the
@@ -382,7 +384,7 @@ Figures
 .. figure:: model_signal.png
 
    Bitline signal of a held one and zero after 5 us over supply and temperature at tt process,
-   model as lines and transistor points as markers (make model-sweep, the run at 457ac80).
+   model as lines and transistor points as markers (make model-sweep, the run at f0a67ae).
 
 .. figure:: read_waveforms.png
 

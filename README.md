@@ -100,9 +100,10 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 6003ebf (`signoff
-run` on signoff/kappa.toml and signoff/strip.toml), except the rows that name `signoff sim` runs at
-b553393, which hold the sequencer of today's RTL and flow and the power bench with that sequencer
-in kit cells. The sense strip is drawn by layout/sense_strip.py and
+run` on signoff/kappa.toml and signoff/strip.toml), except the rows that name `signoff sim` runs:
+those at b553393 hold the sequencer of today's RTL and flow, the one at 6f145f3 the power bench with
+that sequencer in kit cells, and the one at e0296f0 the model bench with its read as the macro
+makes it. The sense strip is drawn by layout/sense_strip.py and
 simulated from its capacitance-only extraction wherever it appears, in the strip benches and in the
 whole macro alike. Every other block is simulated from its schematic with estimated wire loads.
 The worst value over the corners and samples of each row is given. The datasheet carries the same
@@ -122,7 +123,7 @@ pass (design notes, sensitivity landing under group activation); its figures bel
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
 | retention_one | at least 0.85 V | 0.988 V | ss_cold | macro, extracted strip | retention |
 | retention_zero | at most 0.2 V | 0.116 V | fs_hot | macro, extracted strip | retention |
-| read_power | at most 150 uW | 1739 uW, 1619 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells (`signoff sim` at ee20cb3) | power |
+| read_power | at most 150 uW | 1738 uW, 1619 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells (`signoff sim` at 6f145f3) | power |
 | model_signal | at most 10 % | 3.95 % (`signoff sim` at e0296f0) | sf_cold | model against the read after the hold as the macro makes it | model |
 | model_margin | at least 40 mV | 71.6 mV, the held zero (`signoff sim` at e0296f0) | fs_hot | model | model |
 | sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25708 checks (also `signoff sim`, runs at b553393) | | RTL in Icarus | logic |
@@ -139,7 +140,7 @@ The project's own rows:
 | ripple_at_pins | at least 60 mV | 267.5 mV | ss_cold | ripple |
 | held_one_signal | at least 100 mV | 133.6 mV under the bounded output skew | ss_cold | retention |
 | held_zero_signal | at least 60 mV | 70.6 mV under the bounded output skew | fs_hot | retention |
-| power_read_errors | 0 bits | 0 bits in three words (`signoff sim` at ee20cb3) | tt | power |
+| power_read_errors | 0 bits | 0 bits in two words (`signoff sim` at 6f145f3) | tt | power |
 | startup_lines_low | at most 0.3 V | 0.116 V (local word lines and oc; fx up to 0.549 V) | ss_cold | startup |
 | shifter_energy | at most 0.05 pJ | 0.076 pJ (missed, pending) | tt | shifter |
 | shifter_rise, shifter_fall | at most 0.5 ns into 20 fF | 0.465 and 0.469 ns | fs_hot | shifter |
@@ -160,16 +161,14 @@ ripple benches keep every line 0.2 ns after its edge, and the power bench runs t
 themselves.
 
 The model bench prints, at every corner, the model's and the transistors' signal after the hold (the
-model within 1.2 to 4.0 %, `signoff sim` at e0296f0), C_S of 16.4 to 19.8 fF, C_B of 55 to 68 fF, the
-stored fraction of a threshold difference (0.32 at ss_cold to 0.63 at ff_hot), the compensated and
-uncompensated offsets (1.79 and 4.20 mV at tt against 1.84 and 3.34 mV from the offset bench), the
-kT/C noise of the pair
-as an estimate from .noise (434 to 635 uV) and the failure probability of a read. Its transistor
-signal is the read after the hold as the macro makes it, csel opening the columns onto the data
-lines, the other groups on vbl and the retention bench's output skew (datasheet, Model).
-doc/model_sweep.rst
-gives the model over supply and temperature (make model-sweep, run at 457ac80, before group
-activation).
+model within 1.2 to 4.0 %, `signoff sim` at e0296f0), C_S of 16.4 to 19.8 fF, C_B of 55 to 68 fF,
+the stored fraction of a threshold difference (0.32 at ss_cold to 0.63 at ff_hot), the compensated
+and uncompensated offsets (1.79 and 4.20 mV at tt against 1.84 and 3.34 mV from the offset bench),
+the kT/C noise of the pair as an estimate from .noise (434 to 635 uV) and the failure probability of
+a read. Its transistor signal is the read after the hold as the macro makes it, csel opening the
+columns onto the data lines, the other groups on vbl and the retention bench's output skew
+(datasheet, Model). doc/model_sweep.rst gives the model over supply and temperature (make
+model-sweep, run at f0a67ae).
 
 The held signals are the change in pair difference on the stored cell's own column, from just
 before the word line rises to just before sense, in the read after the 5 us hold. The same run
@@ -213,27 +212,27 @@ The power bench runs the routed sequencer as kit standard cells on transistors (
 converts the flow's final netlist, clock tree and routed wire capacitance with flow/spice_netlist.py)
 on the macro's vdd, in the same run as the analog part. It meters every block's supply pins
 (kappa_core gives each function its own vdd or vpp pin, and kappa_macro ties them) and the charge
-that each vpp line's driver delivers. It reads rows 0 to 2 in groups 0 to 2, checks the three
-words, and averages the last two reads. Energy of one read at tt, 50 MHz, from `signoff sim` of the
-power bench at ee20cb3:
+that each vpp line's driver delivers. It reads row 0 of group 0 and then row 1 of group 1, checks
+both words, and meters the second read; the first starts from the settled reference. Energy of one
+read at tt, 50 MHz, from `signoff sim` of the power bench at 6f145f3:
 
 | Item | pJ an access |
 |---|---|
-| sequencer in kit cells, with its clock tree and routed wires | 32.39 |
-| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.622 |
-| shifters' own energy from vpp (7 shifter cycles) | 0.504 |
-| latches and restore (4 pairs) | 0.354 |
-| footer driver | 0.170 |
+| sequencer in kit cells, with its clock tree and routed wires | 32.37 |
+| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.623 |
+| shifters' own energy from vpp (7 shifter cycles) | 0.505 |
+| latches and restore (4 pairs) | 0.355 |
+| footer driver | 0.171 |
 | divider and charge returns | 0.078 |
-| kit buffers, column muxes, shifters' vdd, data lines | 0.662 |
-| bench's output load | 0.006 |
-| total | 34.78 (1739 uW) |
+| kit buffers, column muxes, shifters' vdd, data lines | 0.657 |
+| bench's output load | 0.005 |
+| total | 34.77 (1738 uW) |
 
-read_power is missed: 1739 uW against the 150 uW of the specification, and it stays in
-signoff/pending. The analog part alone takes 119.8 uW. The sequencer runs ten cycles of its 500 MHz
+read_power is missed: 1738 uW against the 150 uW of the specification, and it stays in
+signoff/pending. The analog part alone takes 119.6 uW. The sequencer runs ten cycles of its 500 MHz
 clock an access, and its 78 flip-flops and its clock tree take their energy at every edge whether
 a line changes or not. The flip-flops that the sequencer had before (100, with buf_8 clock leaves)
-took 2486 uW on the same bench. doc/design_notes.rst gives the attempts, and the self-timed
+took 2486 uW on the bench as it stood then, which averaged two of three reads. doc/design_notes.rst gives the attempts, and the self-timed
 access, which times an access from a delay chain that one clock edge starts, is what meets the
 limit. doc/energy.rst gives each vpp line's load, its floor (C times vpp squared), its measured
 energy and its shifters' share. The shifters' own energy (0.076 pJ a cycle at tt into 1 fF on the
@@ -270,33 +269,41 @@ make picture            # doc/sense_strip.png from that GDS
 ## CPU time
 
 Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run at
-6003ebf, taken from each run folder's times (a run's wall time with every core busy, which is close
-to its CPU time).
+79c2d2d, taken from each run folder's times (a run's wall time with every core busy, which is close
+to its CPU time), and for the two benches changed after it, the `signoff sim` runs that the results
+name.
 
 | Bench | Runs | Accesses a run | CPU each | CPU in all |
 |---|---|---|---|---|
-| checkerboard, tt | 8 | 32 (16 words written, 16 read) | 16.7 to 17.4 min | 136.5 min |
-| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two; the first at steps of up to 100 ps) | 27 to 35 s | 98.5 min (the changed bench, `signoff sim` of its 200 runs on 8 cores) |
-| rows, 5 corners, 2 patterns, bounded output skew | 10 | 16 | 8.4 to 9.1 min | 87.0 min |
-| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 9.9 to 11.3 min | 53.4 min |
-| offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 22 to 45 s | 23.1 min |
-| retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 2.6 to 3.2 min | 14.2 min |
-| startup, 5 corners, whole macro | 5 | none | 1.3 to 1.4 min | 6.8 min |
-| power, tt, sequencer in kit cells (`signoff sim` at ee20cb3, with a CI run sharing the cores) | 1 | 3 | 26 min | 26 min |
-| model, 5 corners | 5 | 2 group reads and a 5 us hold, with four short decks | 29 to 30 s | 2.5 min |
-| access, one group, 5 corners | 5 | 3 | 11 to 14 s | 1.0 min |
-| shifter, 5 corners | 5 | none | 3 s | 0.2 min |
-| chain, 5 corners (added after that run) | 5 | two starts of one chain and its replica | about 10 s | about 0.8 min (`signoff sim`) |
-| flow, routed sequencer (2 cores) | 1 | none | 68 s | 1.1 min (wall) |
-| build, the flow again for the power bench's cells (2 cores, `make cells`) | 1 | none | about 90 s | 1.5 min (wall) |
+| checkerboard, tt | 8 | 32 (16 words written, 16 read) | 27.0 to 28.3 min | 220.3 min |
+| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two; the first at steps of up to 100 ps) | 32 to 57 s | 143.3 min |
+| rows, 5 corners, 2 patterns, bounded output skew | 10 | 16 | 11.8 to 13.8 min | 128.8 min |
+| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 13.3 to 15.1 min | 70.9 min |
+| offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 23 to 55 s | 28.1 min |
+| retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 3.5 to 3.9 min | 18.5 min |
+| startup, 5 corners, whole macro | 5 | none | 1.8 to 2.0 min | 9.4 min |
+| power, tt, sequencer in kit cells (`signoff sim` at 6f145f3, with a CI run sharing the cores; three reads took 17.7 min in the CI run) | 1 | 2 | 10.6 min | 10.6 min |
+| model, 5 corners (`signoff sim` at e0296f0, with a CI run sharing the cores) | 5 | 2 reads of one group with the macro's four muxes and the other three groups on vbl, a 5 us hold between, and three short decks | 2.3 to 2.8 min | 12.6 min |
+| access, one group, 5 corners | 5 | 3 | 17 to 23 s | 1.6 min |
+| shifter, 5 corners | 5 | none | 3 to 4 s | 0.3 min |
+| chain, 5 corners | 5 | two starts of one chain and its replica | 18 to 23 s | 1.6 min |
+| flow, routed sequencer (2 cores) | 1 | none | 78 s | 1.3 min (wall) |
+| build, the flow again for the power bench's cells (2 cores, `make cells`) | 1 | none | | within the build's 85 s |
 | logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 3 to 4 s | 0.1 min |
-| planted faults (startup, model and logic rows again) | 3 | as their benches | | 3.9 min (wall) |
+| planted faults (startup, model and logic rows again) | 3 | as their benches | | 5.5 min (wall) |
 
-The benches took about 428 CPU-minutes, and the whole run took 57.6 minutes on 8 cores (build 11 s,
-unit tests 8 s), within the 60 minutes that CI must keep to but above the 50 that leave room for a
-slower machine of the same kind. Group activation left a macro access about as dear as before: the
-macro holds about 330 more devices, but only the addressed group switches, and the power bench
-simulates five accesses instead of eight. The sensitivity bench's finer second pass adds about 7 CPU-minutes, about a minute on 8 cores.
+The whole run took 100.6 minutes on 8 cores (build 85 s, unit tests 12 s, sign-off 99 minutes, 612
+CPU-minutes), with up to three other simulations sharing the machine for part of it. That is over
+the 60 minutes that CI must keep to, and within its hard limit of 120. This machine ran a
+whole-macro access 1.5 to 1.6 times slower than the machine of the run at 6003ebf, which took 57.6
+minutes (a checkerboard run 27 to 28 minutes against 17). The three whole-macro rows that the
+specification locks take 420 CPU-minutes, 53 minutes on 8 cores, and every access in them writes or
+reads a word that its row asks for: the checkerboard writes and reads all 64 words at tt, and rows 0
+and 15 are written and read at every corner, with and without ripple. signoff starts the benches in
+the order of the specification's rows, so the power bench starts after the macro benches and ran
+alone for most of its 17.7 minutes at the end; it now meters one read after one unmetered read,
+which took 10.6 minutes. The model bench's read now holds the macro's four muxes and idle groups
+(about 10 more CPU-minutes, and again in its planted fault).
 
 ## Layout of the repository
 
