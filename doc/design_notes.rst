@@ -760,6 +760,11 @@ read_power stays pending. A synchronous sequencer with a 1 ns grid clocks its ph
 every cycle: the 37 flip-flops of attempt 3 still take 22 pJ an access, against the 0.6 pJ that
 the limit leaves beside the analog part's 2.4 pJ. The self-timed access is the way to the limit.
 
+The 78-flip-flop sequencer moved the window decode by six lines, and the planted fault
+late_word_line was re-based in a working copy but committed at its old place. Its hunk did not
+apply, so the fault check of the CI run at 97fe682 failed. The committed patch now stands on the
+window block as it is, and the RTL bench gives 6213 failures in 28062 checks with it.
+
 signoff starts the benches in the order of the specification's rows, so the power bench, on
 read_power, started after the macro benches and ran alone for most of its 17.7 minutes at the end of
 the CI run at 79c2d2d. It now meters the second of two reads, row 1 of group 1, and checks both words: 1738 uW at
