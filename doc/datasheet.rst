@@ -272,10 +272,11 @@ The model is held to the transistors on the signal after the hold (model_signal)
 margin (model_margin) at every corner. Its reads (model/read.sp) are those of the macro: row 0 of
 one group with csel opening the four columns onto their data lines while the latches restore, the
 other three groups on vbl, and the retention bench's output skew (row line, fx, eq, oc, bias and
-csel 0.25 ns late). The transistor signal is the read after the hold in the same deck. At fs_hot
-it comes within 1.9 mV of the whole macro: 72.5 mV for the held zero and 144.6 mV for the held one,
-against 70.6 and 143.5 mV from ``signoff sim`` of the retention bench at 79c2d2d. The figures below are from ``signoff sim`` of the model bench at e0296f0, with the sense strip
-extracted and the stored fraction from the schematic latch.
+csel 0.25 ns late). The transistor signal is the read after the hold in the same deck. At fs_hot it
+comes within 1.9 mV of the whole macro: 72.5 mV for the held zero and 144.6 mV for the held one,
+against 70.6 and 143.5 mV from the retention bench. The figures below are from the model bench of
+the CI run at 0548766, with the sense strip extracted and the stored fraction from the schematic
+latch.
 
 .. list-table::
    :header-rows: 1
@@ -362,16 +363,10 @@ Results
 signoff prints "on the schematic" for every row of this configuration, which judges a transistor-level
 macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
 layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
-with estimated wire loads. That run's power bench metered the analog part alone (120.5 uW at tt).
-With the routed sequencer in kit cells on the macro's vdd, read_power is missed at 1738 uW
-(``signoff sim`` of the power bench at 6f145f3), 1619 uW of it in the sequencer, and it stays pending
-(README, Power). The table's model rows come from the group read that the model bench used then,
-in which csel never opened; with the read as the macro makes it, model_signal is 3.95 % and
-model_margin 71.6 mV (Model, above). The own row shifter_energy is missed
-(0.076 pJ against 0.05 pJ) and stays pending with its attempts. One sample at sf_cold missed the own
-rows on the applied sensitivity signal (23.97 and 26.05 mV) in this run; the bench's second
-calibration pass now takes the counted pass's 20 ps steps, and the README gives the figures of the
-changed bench.
+with estimated wire loads; the power bench runs the routed sequencer as kit cells on the macro's
+vdd. read_power is missed at 1738 uW, 1619 uW of it in the sequencer, and it stays pending (README,
+Power); the analog part alone takes 119.6 uW. The own row shifter_energy is missed (0.076 pJ
+against 0.05 pJ) and stays pending with its attempts.
 
 Figures
 -------

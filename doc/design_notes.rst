@@ -767,10 +767,10 @@ window block as it is, and the RTL bench gives 6213 failures in 28062 checks wit
 
 signoff starts the benches in the order of the specification's rows, so the power bench, on
 read_power, started after the macro benches and ran alone for most of its 17.7 minutes at the end of
-the CI run at 79c2d2d. It now meters the second of two reads, row 1 of group 1, and checks both words: 1738 uW at
-tt (``signoff sim`` at 6f145f3), against 1739 uW as the average of the second and third reads. Its
-first cut still saved bl8, the bitline that the third read measured, and the measure of bl4 that
-replaced it stopped the run with "no such vector".
+the CI run at 79c2d2d. It now meters the second of two reads, row 1 of group 1, and checks both
+words: 1738 uW at tt (``signoff sim`` at 6f145f3), against 1739 uW as the average of the second and
+third reads. Its first cut still saved bl8, the bitline that the third read measured, and the
+measure of bl4 that replaced it stopped the run with "no such vector".
 
 Model read as the macro makes it
 --------------------------------
