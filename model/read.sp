@@ -101,14 +101,14 @@ xload3 load3 data_out3 vdd vss sg13g2_inv_1
 * IDLE GROUPS
 * The macro's other three groups share vbl. Idle, each equalizes its eight bitlines and its charge
 * return's bucket to vbl, with its lines held where their drivers hold them between accesses.
-vidle_eq idle_eq 0 {vpp}
+vidle_vpp idle_vpp 0 {vpp}
 vidle_sepb idle_sepb 0 {vdd}
-xidle1 vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vss idle_eq idle_eq vss idle_eq
-+ idle_eq vss idle_sepb vbl ibl4 iblb4 ibl5 iblb5 ibl6 iblb6 ibl7 iblb7 vdd vdd vpp vss kappa_group
-xidle2 vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vss idle_eq idle_eq vss idle_eq
-+ idle_eq vss idle_sepb vbl ibl8 iblb8 ibl9 iblb9 ibl10 iblb10 ibl11 iblb11 vdd vdd vpp vss kappa_group
-xidle3 vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vss idle_eq idle_eq vss idle_eq
-+ idle_eq vss idle_sepb vbl ibl12 iblb12 ibl13 iblb13 ibl14 iblb14 ibl15 iblb15 vdd vdd vpp vss kappa_group
+xidle1 vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vss idle_vpp idle_vpp vss idle_vpp
++ idle_vpp vss idle_sepb vbl ibl4 iblb4 ibl5 iblb5 ibl6 iblb6 ibl7 iblb7 vdd vdd vpp vss kappa_group
+xidle2 vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vss idle_vpp idle_vpp vss idle_vpp
++ idle_vpp vss idle_sepb vbl ibl8 iblb8 ibl9 iblb9 ibl10 iblb10 ibl11 iblb11 vdd vdd vpp vss kappa_group
+xidle3 vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vpp vss idle_vpp idle_vpp vss idle_vpp
++ idle_vpp vss idle_sepb vbl ibl12 iblb12 ibl13 iblb13 ibl14 iblb14 ibl15 iblb15 vdd vdd vpp vss kappa_group
 
 * SETTLED REFERENCE
 * The operating point finds the idle level of vbl, the bitlines, the latch nodes and the buckets, from
