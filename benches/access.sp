@@ -1,16 +1,18 @@
-* access: word line to valid output, reading a one, a zero and a one from column 0 of one group
-.param unc=0
+* access: word line to valid output, reading a zero and a one from column 0 of one group
+* Rows 2 and 4 start with a weak zero and a weak one and are read once each, so the counted reads at
+* 40 and 60 ns find them at the levels that this corner restores. The output spread runs the way that
+* lengthens word line to output: iso, sense, sep, strobe and both dummy word lines switch 0.25 ns
+* after the row line, fx, eq, oc, bias and csel.
+.param unc=0 spread=0.25n
 
-* ROWS 0, 2 AND 4, COLUMN 0, READS
-vwl0 wl0_source 0 pwl(0 0 8.25n 0 8.3n {vdd} 16.25n {vdd} 16.3n 0)
-rwl0 wl0_source wl_in0 50
-vwl2 wl2_source 0 pwl(0 0 28.25n 0 28.3n {vdd} 36.25n {vdd} 36.3n 0)
+* ROWS 2 AND 4, COLUMN 0, READS
+vwl2 wl2_source 0 pwl(0 0 8.25n 0 8.3n {vdd} 16.25n {vdd} 16.3n 0 48.25n 0 48.3n {vdd} 56.25n {vdd} 56.3n 0)
 rwl2 wl2_source wl_in2 50
-vwl4 wl4_source 0 pwl(0 0 48.25n 0 48.3n {vdd} 56.25n {vdd} 56.3n 0)
+vwl4 wl4_source 0 pwl(0 0 28.25n 0 28.3n {vdd} 36.25n {vdd} 36.3n 0 68.25n 0 68.3n {vdd} 76.25n {vdd} 76.3n 0)
 rwl4 wl4_source wl_in4 50
-xrow0 wl_in0 row_b0 vdd vpp vss row_drive
 xrow2 wl_in2 row_b2 vdd vpp vss row_drive
 xrow4 wl_in4 row_b4 vdd vpp vss row_drive
+rrow_b0 row_b0 vpp 1
 rrow_b1 row_b1 vpp 1
 rrow_b3 row_b3 vpp 1
 rrow_b5 row_b5 vpp 1
@@ -26,16 +28,16 @@ rrow_b14 row_b14 vpp 1
 rrow_b15 row_b15 vpp 1
 vcsel0 csel0_source 0 pulse(0 {vdd} 14.25n 50p 50p 3.95n 20n)
 rcsel0 csel0_source csel_in0 50
-vstrobe strobe_source 0 pulse(0 {vdd} 15.25n 50p 50p 1.95n 20n)
+vstrobe strobe_source 0 pulse(0 {vdd} {15.25n+spread} 50p 50p 1.95n 20n)
 rstrobe strobe_source strobe_in 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50
 
 * DUMMY WORD LINES
 * Even rows only, so dwl_blb is the reference line's dummy.
-vdwl_bl dwl_bl_source 0 pulse({vdd} 0 8.25n 50p 50p 7.95n 20n)
+vdwl_bl dwl_bl_source 0 pulse({vdd} 0 {8.25n+spread} 50p 50p 7.95n 20n)
 rdwl_bl dwl_bl_source dwl_bl_in 50
-vdwl_blb dwl_blb_source 0 pulse({vdd} 0 8.25n 50p 50p 1.95n 20n)
+vdwl_blb dwl_blb_source 0 pulse({vdd} 0 {8.25n+spread} 50p 50p 1.95n 20n)
 rdwl_blb dwl_blb_source dwl_blb_in 50
 
 .include benches/group_phases.spice
@@ -49,18 +51,23 @@ xgroup row_b0 row_b1 row_b2 row_b3 row_b4 row_b5 row_b6 row_b7 row_b8 row_b9 row
 .include spice/kappa_group.spice
 .include spice/sense_strip.spice
 
-.ic v(xgroup.xcolumn0.s0)={vdd} v(xgroup.xcolumn0.s2)=0 v(xgroup.xcolumn0.s4)={vdd}
+* CELLS
+* The other three columns hold the opposite value in turn.
+.ic v(xgroup.xcolumn0.s2)={0.25*vdd} v(xgroup.xcolumn1.s2)={0.75*vdd} v(xgroup.xcolumn2.s2)={0.25*vdd}
++ v(xgroup.xcolumn3.s2)={0.75*vdd}
+.ic v(xgroup.xcolumn0.s4)={0.75*vdd} v(xgroup.xcolumn1.s4)={0.25*vdd} v(xgroup.xcolumn2.s4)={0.75*vdd}
++ v(xgroup.xcolumn3.s4)={0.25*vdd}
 
 .control
 save v(xgroup.wl2) v(xgroup.wl4) v(row_b2) v(row_b4) v(fx) v(data_out) v(bl0) v(vbl) v(vpp) v(vdd) v(fg)
 + i(vmeter_footer)
-tran 50p 60n
+tran 50p 80n
 let half_vpp = v(vpp)[0]/2
 let half_vdd = v(vdd)[0]/2
-meas tran wl_zero when v(xgroup.wl2)=half_vpp rise=1
-meas tran out_zero when v(data_out)=half_vdd fall=1 from=30n
-meas tran wl_one when v(xgroup.wl4)=half_vpp rise=1
-meas tran out_one when v(data_out)=half_vdd rise=1 from=50n
+meas tran wl_zero when v(xgroup.wl2)=half_vpp rise=1 from=40n
+meas tran out_zero when v(data_out)=half_vdd fall=1 from=40n
+meas tran wl_one when v(xgroup.wl4)=half_vpp rise=1 from=60n
+meas tran out_one when v(data_out)=half_vdd rise=1 from=60n
 let zero_ns = (out_zero - wl_zero)*1e9
 let one_ns = (out_one - wl_one)*1e9
 let wl_to_dout_ns = zero_ns
@@ -73,10 +80,10 @@ let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
 
 * GLOBAL TO LOCAL
 * The sub-word driver's own delay, from the later of its two inputs to the local word line.
-meas tran row_zero when v(row_b2)=half_vpp fall=1
-meas tran fx_zero when v(fx)=half_vpp rise=1 from=30n
-meas tran row_one when v(row_b4)=half_vpp fall=1
-meas tran fx_one when v(fx)=half_vpp rise=1 from=50n
+meas tran row_zero when v(row_b2)=half_vpp fall=1 from=40n
+meas tran fx_zero when v(fx)=half_vpp rise=1 from=40n
+meas tran row_one when v(row_b4)=half_vpp fall=1 from=60n
+meas tran fx_one when v(fx)=half_vpp rise=1 from=60n
 let input_zero = fx_zero
 if row_zero gt fx_zero
   let input_zero = row_zero
@@ -89,10 +96,12 @@ let global_to_local_ns = (wl_zero - input_zero)*1e9
 if (wl_one - input_one)*1e9 gt global_to_local_ns
   let global_to_local_ns = (wl_one - input_one)*1e9
 end
-print wl_to_dout_ns zero_ns one_ns bl_minus_vbl_mv global_to_local_ns
+let zero_read_ns = 40
+let one_read_ns = 60
+print wl_to_dout_ns zero_ns one_ns zero_read_ns one_read_ns bl_minus_vbl_mv global_to_local_ns
 
 * VBL AT THE LAST ACCESS
-meas tran vbl_last_v find v(vbl) at=50.2n
+meas tran vbl_last_v find v(vbl) at=70.2n
 let vbl_error_mv = (vbl_last_v - half_vdd)*1000
 print vbl_last_v vbl_error_mv
 

@@ -12,4 +12,8 @@ xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 csel0 csel1 csel2 csel3 write_enable wd
 * LOAD OF THE OTHER MUXES
 * strobe reaches all four muxes, estimated.
 xload_strobe strobe vss cparasitic C=15f
-xload_out load_out data_out vdd vss sg13g2_inv_1
+
+* OUTPUT LOAD
+* One kit gate input and 10 fF of wire, the load for which the datasheet gives the timing.
+xload_out load_out data_out vdd vss sg13g2_buf_1
+xwire_out data_out vss cparasitic C=10f

@@ -2,7 +2,7 @@
 * The signal is the change in pair difference from just before the word line rises to just before sense.
 * Sub-millivolt signals need the tighter tolerance.
 .option reltol=1e-4
-.param unc=0 vcell=0.5
+.param unc=0 spread=0 vcell=0.5
 
 * ROW 0, READ WITHOUT COLUMN SELECT
 vwl0 wl0_source 0 pulse(0 {vdd} 8.25n 50p 50p 7.95n 20n)

@@ -5,7 +5,7 @@
 * levels corrected along each cell's own slope. Only pass 3 is counted. Pass 1 only gives the slopes
 * and takes steps of up to 100 ps. Pass 2 keeps the 20 ps of pass 3, because pass 3 starts from its
 * readings: at 100 ps the second access read up to 1 mV away from the same levels at 20 ps (sf_cold).
-.param unc=0
+.param unc=0 spread=0
 * cell levels of rows 4 and 5, set by the control block before each pass
 .param c0_r4=0 c1_r4=0 c2_r4=0 c3_r4=0 c0_r5=0 c1_r5=0 c2_r5=0 c3_r5=0
 

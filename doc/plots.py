@@ -255,7 +255,8 @@ def simulate_access(run, scratch):
         raise PlotError("ngspice failed on the access deck:\n" + "\n".join(tail))
     # ngspice warns of an unknown vector and still exits 0, so its complaints go with any error here.
     try:
-        figures = printed_figures(copy / "run.log", ["zero_ns", "one_ns", "wl_to_dout_ns"])
+        figures = printed_figures(copy / "run.log", ["zero_ns", "one_ns", "wl_to_dout_ns", "zero_read_ns",
+                                                     "one_read_ns"])
         data = read_wrdata(data_file, nodes)
     except PlotError as error:
         complaints = [line for line in (copy / "run.log").read_text(errors="replace").splitlines()
@@ -275,7 +276,8 @@ def plot_read(run, out, run_label):
     time = data["time"]
     vpp = data["v(vpp)"][0]
     vdd = data["v(vdd)"][0]
-    start = crossing(time, data[f"v({word_line})"], vpp / 2, True, 0.0)
+    # The deck reads each row once before the counted read, which starts at {value}_read_ns.
+    start = crossing(time, data[f"v({word_line})"], vpp / 2, True, figures[f"{value}_read_ns"] * 1e-9)
     end = crossing(time, data["v(data_out)"], vdd / 2, value == "one", start)
     window = [index for index, moment in enumerate(time) if start - 2e-9 <= moment <= start + 8e-9]
 

@@ -1,5 +1,5 @@
 * model charge steps: cell, bitline and latch node capacitance, and the stored part of a threshold difference
-.param unc=0
+.param unc=0 spread=0
 
 * COMPENSATION
 * One access of a whole group up to the word line, laid out flat so that a source can sit in series
