@@ -26,9 +26,9 @@ rrow_b12 row_b12 vpp 1
 rrow_b13 row_b13 vpp 1
 rrow_b14 row_b14 vpp 1
 rrow_b15 row_b15 vpp 1
-vcsel0 csel0_source 0 pulse(0 {vdd} 14.25n 50p 50p 3.95n 20n)
+vcsel0 csel0_source 0 pulse(0 {vdd} 13.25n 50p 50p 3.95n 20n)
 rcsel0 csel0_source csel_in0 50
-vstrobe strobe_source 0 pulse(0 {vdd} {15.25n+spread} 50p 50p 1.95n 20n)
+vstrobe strobe_source 0 pulse(0 {vdd} {14.25n+spread} 50p 50p 1.95n 20n)
 rstrobe strobe_source strobe_in 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50

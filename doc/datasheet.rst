@@ -188,22 +188,19 @@ after it. Each line changes on one clock edge only.
      - footer line to vdd (sense)
    * - 13
      - falling
-     - sep on
+     - sep on, csel on
    * - 14
      - rising
-     - csel on, write_enable on in a write
-   * - 15
-     - falling
-     - strobe on in a read
+     - write_enable on in a write, strobe on in a read
    * - 16
      - rising
-     - fx and the global row line off, both dummy word lines on, write_enable off
+     - fx and the global row line off, both dummy word lines on, write_enable and strobe off
    * - 17
      - falling
-     - sep and strobe off
+     - sep and csel off
    * - 18
      - rising
-     - sense and csel off
+     - sense off
    * - 19
      - falling
      - eq on
@@ -221,19 +218,26 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
     row_b     ----------------\_______________/---------
     fx, wl    ____________________/-----------\_________
     sep       __________________________/-------\_______
-    csel      ____________________________/-------\_____
-    strobe    ______________________________/---\_______
+    csel      __________________________/-------\_______
+    strobe    ____________________________/---\_________
     data_out  xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx====valid====
 
 The footer line fg sits at its bias level (=) during compensation. Every edge is drawn on its clock
 edge, without the sequencer's output delay.
 
+strobe makes the output latch transparent from 14 to 16 ns, so data_out follows the data line as it
+settles and holds the read data from the falling strobe until the next read. The timing holds with
+data_out driving one sg13g2_buf_1 input and 10 fF of wire, the load of the access bench, and word
+line to valid output grows with a larger load.
+
 The routed sequencer bounds every output between 0.2 and 0.8 ns after its clock edge, and the
-outputs of one library corner within 0.25 ns of each other. The rows and retention benches apply
-that bound at every corner: the global row lines, fx, eq, oc, the footer bias, csel, write_enable
-and the write data switch 0.25 ns later than sense, sep, iso, strobe and the dummy word lines. That shortens
-the charge sharing before sense to 1.75 ns, the gap between oc off and iso on to 0.75 ns, and the
-gap between csel and strobe to 0.75 ns.
+outputs of one library corner within 0.25 ns of each other. The benches apply that bound in both
+directions. In the rows and retention benches the global row lines, fx, eq, oc, the footer bias,
+csel, write_enable and the write data switch 0.25 ns later than sense, sep, iso, strobe and the
+dummy word lines. That shortens the charge sharing before sense to 1.75 ns, the gap between oc off
+and iso on to 0.75 ns, and the time from csel on to strobe off to 2.75 ns. The access bench delays
+the other group instead (sense, sep, iso, strobe and the dummy word lines), which lengthens word
+line to output, and reads cells at the levels that the corner restores.
 
 Sequencer
 ---------
@@ -241,7 +245,7 @@ Sequencer
 The sequencer (rtl/sequencer.sv) is routed by flow/run.sh through the kit's stock OpenROAD flow and
 timed with the RCX parasitics of the routed result at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) libraries, with a 5 % derate. Its self-checking testbench and reset test run in Icarus with a
-behavioural array. The figures are in the results table below (sequencer rows). It holds 78
+behavioural array. The figures are in the results table below (sequencer rows). It holds 73
 flip-flops, and its clock tree is a buf_16 root with sixteen buf_2 leaves. The power bench runs
 the routed netlist as kit cells on transistors, and its energy is in the README (Power).
 

@@ -801,3 +801,42 @@ zero and one, against 70.6 and 143.5 mV from the retention bench (``signoff sim`
 The model now takes its fit, restored levels and reference from that deck's first read, and
 model_signal is 1.2 % at fs_hot and 4.0 % at worst (sf_cold); model_margin is 71.6 mV at fs_hot
 (``signoff sim`` of the model bench at e0296f0).
+
+Access time under the output spread
+-----------------------------------
+
+The access bench drove every line 0.25 ns after its clock edge, set its cells to vdd and 0 V, and
+loaded data_out with one inverter. The rows and retention benches apply the output spread only in
+the direction that delays fx, which shortens word line to output. With the other group late
+instead (iso, sense, sep, strobe and both dummy word lines 0.25 ns after the row line, fx, eq, oc,
+bias and csel), the cells read once so that they hold the levels that the corner restores, and
+data_out driving one sg13g2_buf_1 input and 10 fF of wire, the bench gave 5.055 ns at ss_cold
+against the 5 ns of access_time (``signoff sim`` of the access bench at f1a20a5, 4.885 to 5.055 ns
+over the corners).
+
+At ss_cold the latch splits the pair slowly, and csel at 14 ns dumped each data line's vdd
+precharge onto its bitline. The zero's bitline rose from 0.28 to 0.44 V, and its data line was
+still at 0.47 V when strobe opened the output latch at 15.5 ns. strobe sat 5 ns after fx, so the
+output could not be much earlier than 5 ns after the word line whatever the data line did.
+
+Scratch copies of the access deck at ss_cold, with the same spread and load, gave:
+
+- strobe at 14 ns alone, 5.039 ns (the data line still crossed the latch's threshold late);
+- csel at 13 ns alone, 4.962 ns (strobe then set the time);
+- both, 4.28 ns for the zero and 4.32 ns for the one.
+
+csel now opens with sep on the falling edge at 13 ns and closes with it at 17 ns, and strobe rises
+at 14 ns and falls at 16 ns. The latch then restores the data line's charge together with the
+bitline, and the output follows the data line as it settles. Synthesis takes csel from sep's
+registers, so the sequencer holds 73 flip-flops instead of 78. The access bench gives 4.319 ns at
+ss_cold and 3.943 to 4.319 ns over the corners (``signoff sim`` of the access bench with the new
+timing).
+
+The zero's pair split is smaller when csel opens, 76 to 161 mV over the corners against 115 to
+849 mV, and the data line's charge takes it down to 44 mV at ff_hot before the latch pulls it apart
+again (scratch runs of the access deck, no mismatch). The restore gains from the earlier start: the
+scratch runs restored a weak zero to 0.060 V at ss_cold against 0.085 V. The retention bench gives
+retention_one 0.990 V (fs_hot), retention_zero 0.124 V (fs_hot) and held signals of 137.4 and
+68.6 mV, and the model bench gives model_signal 4.03 % (sf_cold) and model_margin 68.4 mV (fs_hot)
+(``signoff sim`` of both benches at every corner with the new timing). The routed sequencer has
+0.0445 ns of setup slack, 0.0356 ns of hold slack and 0.191 ns of output spread (flow/run.sh).

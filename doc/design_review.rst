@@ -344,6 +344,12 @@ integration). E2, E4, E5, E9, E10 and E12 to E15 stay open with it.
        macro's read at fs_hot.
      - The model reads as the macro does (model/read.sp): 1.2 % at fs_hot, 4.0 % at worst.
      - model_signal, model_margin
+   * - E17
+     - serious
+     - With strobe's group 0.25 ns late and restored cells, word line to output was 5.06 ns at
+       ss_cold.
+     - csel opens with sep at 13 ns and strobe at 14 ns: 4.32 ns.
+     - access_time (access bench)
    * - E11
      - serious
      - hv word-line devices do not track lv inverters at the cold corners, so one chain factor for

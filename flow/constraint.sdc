@@ -6,8 +6,8 @@ create_clock -name clk -period $clk_period [get_ports clk]
 
 # PORT LOADS AND DRIVERS
 set data_inputs [get_ports {enable write address[*] data_in[*] uncompensated}]
-set falling_outputs [get_ports {eq[*] iso[*] sep[*] strobe}]
-set rising_outputs [get_ports {wl[*] fx[*] oc[*] bias[*] dwl_bl[*] dwl_blb[*] sense[*] csel[*] write_enable
+set falling_outputs [get_ports {eq[*] iso[*] sep[*] csel[*]}]
+set rising_outputs [get_ports {wl[*] fx[*] oc[*] bias[*] dwl_bl[*] dwl_blb[*] sense[*] write_enable strobe
     write_data[*] ready}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

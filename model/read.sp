@@ -32,11 +32,11 @@ vsep sep_source 0 pwl(0 0 {t1+13.25n} 0 {t1+13.3n} {vdd} {t1+17.25n} {vdd} {t1+1
 + {t2+13.25n} 0 {t2+13.3n} {vdd} {t2+17.25n} {vdd} {t2+17.3n} 0)
 rsep sep_source sep_in 50
 * csel opens the columns onto their data lines, precharged to vdd, while the latches restore.
-vcsel csel_source 0 pwl(0 0 {t1+14.5n} 0 {t1+14.55n} {vdd} {t1+18.5n} {vdd} {t1+18.55n} 0
-+ {t2+14.5n} 0 {t2+14.55n} {vdd} {t2+18.5n} {vdd} {t2+18.55n} 0)
+vcsel csel_source 0 pwl(0 0 {t1+13.5n} 0 {t1+13.55n} {vdd} {t1+17.5n} {vdd} {t1+17.55n} 0
++ {t2+13.5n} 0 {t2+13.55n} {vdd} {t2+17.5n} {vdd} {t2+17.55n} 0)
 rcsel csel_source csel_in0 50
-vstrobe strobe_source 0 pwl(0 0 {t1+15.25n} 0 {t1+15.3n} {vdd} {t1+17.25n} {vdd} {t1+17.3n} 0
-+ {t2+15.25n} 0 {t2+15.3n} {vdd} {t2+17.25n} {vdd} {t2+17.3n} 0)
+vstrobe strobe_source 0 pwl(0 0 {t1+14.25n} 0 {t1+14.3n} {vdd} {t1+16.25n} {vdd} {t1+16.3n} 0
++ {t2+14.25n} 0 {t2+14.3n} {vdd} {t2+16.25n} {vdd} {t2+16.3n} 0)
 rstrobe strobe_source strobe_in 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50

@@ -90,7 +90,6 @@ module sequencer (
     logic dummy_window;
     logic sense_window;
     logic separate_window;
-    logic column_window;
     logic drive_window;
     logic strobe_window;
 
@@ -102,7 +101,6 @@ module sequencer (
         dummy_window    = busy_next && phase_next >= 4'd4 && phase_next <= 4'd7;
         sense_window    = busy_next && phase_next >= 4'd6 && phase_next <= 4'd8;
         separate_window = busy_next && phase_next >= 4'd6 && phase_next <= 4'd7;
-        column_window   = busy_next && phase_next >= 4'd7 && phase_next <= 4'd8;
         drive_window    = busy_next && write_access && phase_next == 4'd7;
         strobe_window   = busy_next && !write_access && phase_next == 4'd7;
     end
@@ -116,14 +114,12 @@ module sequencer (
     logic [3:0] word_group;
     logic [3:0] dummy_group;
     logic [3:0] sense_group;
-    logic [3:0] column_group;
 
     always_comb begin
         offset_group   = offset_window ? group_select : 4'd0;
         word_group     = word_window ? group_select : 4'd0;
         dummy_group    = dummy_window ? group_select : 4'd0;
         sense_group    = sense_window ? group_select : 4'd0;
-        column_group   = column_window ? group_select : 4'd0;
     end
 
     // RISING-EDGE OUTPUTS
@@ -138,8 +134,8 @@ module sequencer (
             dwl_bl       <= 4'hf;
             dwl_blb      <= 4'hf;
             sense        <= 4'd0;
-            csel         <= 4'd0;
             write_enable <= 1'b0;
+            strobe       <= 1'b0;
         end else begin
             wl           <= dummy_window ? 16'd1 << row : 16'd0;
             fx           <= word_group;
@@ -148,8 +144,8 @@ module sequencer (
             dwl_bl       <= ~dummy_group | (row[0] ? word_group : 4'd0);
             dwl_blb      <= ~dummy_group | (row[0] ? 4'd0 : word_group);
             sense        <= sense_group;
-            csel         <= column_group;
             write_enable <= drive_window;
+            strobe       <= strobe_window;
         end
     end
 
@@ -158,23 +154,22 @@ module sequencer (
     // so only the group gating sits in the half-cycle path. sep starts the
     // restore at 13 ns, half a cycle after sense and before the drivers alone
     // have pulled both lines down, and ends at 17 ns, after the word line has
-    // closed on the restored level.
+    // closed on the restored level. csel opens the columns with sep, so a
+    // zero's data line is pulled down during the restore, and strobe passes
+    // it to the output from 14 ns as it settles.
     logic equalize_early;
     logic isolate_early;
     logic separate_early;
-    logic strobe_early;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             equalize_early <= 1'b0;
             isolate_early  <= 1'b0;
             separate_early <= 1'b0;
-            strobe_early   <= 1'b0;
         end else begin
             equalize_early <= equalize_window;
             isolate_early  <= isolate_window;
             separate_early <= separate_window;
-            strobe_early   <= strobe_window;
         end
     end
 
@@ -183,12 +178,12 @@ module sequencer (
             eq     <= 4'hf;
             iso    <= 4'hf;
             sep    <= 4'd0;
-            strobe <= 1'b0;
+            csel   <= 4'd0;
         end else begin
             eq     <= equalize_early ? ~group_select : 4'hf;
             iso    <= isolate_early ? ~group_select : 4'hf;
             sep    <= separate_early ? group_select : 4'd0;
-            strobe <= strobe_early;
+            csel   <= separate_early ? group_select : 4'd0;
         end
     end
 

@@ -39,7 +39,8 @@ Acore [clk d_reset_n d_enable d_write d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_
 * corner within output_spread (0.25 ns) of each other (flow/constraint.sdc). Only the spread reaches
 * the array, so the d_cosim delay stands for the early lines at every corner and these buffers
 * delay the others by the whole spread. Each late line shortens a critical interval: word line to
-* sense (charge sharing), oc off to iso on (break before make) and csel to strobe (data-line split).
+* sense (charge sharing), oc off to iso on (break before make) and csel on to strobe off (data-line
+* split).
 .model late_output d_buffer(rise_delay=250p fall_delay=250p)
 Alate_wl15 early_wl15 d_wl15 late_output
 Alate_wl14 early_wl14 d_wl14 late_output

@@ -183,9 +183,9 @@ module timing_checker (
             OC, BIAS:     return in_group(field, group, compensated && between(offset, 4, 8));
             SENSE:        return in_group(field, group, between(offset, 12, 18));
             SEP:          return in_group(field, group, between(offset, 13, 17));
-            CSEL:         return in_group(field, group, between(offset, 14, 18));
+            CSEL:         return in_group(field, group, between(offset, 13, 17));
             WRITE_ENABLE: return access_write[index] && between(offset, 14, 16);
-            STROBE:       return !access_write[index] && between(offset, 15, 17);
+            STROBE:       return !access_write[index] && between(offset, 14, 16);
             default:      return !between(offset, 0, 18);
         endcase
     endfunction

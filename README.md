@@ -87,12 +87,11 @@ change right after the edge that accepts the access. Each line changes on one cl
 | 9 | falling | iso on |
 | 10 | rising | fx on, so the local word line rises, and the reference line's dummy on |
 | 12 | rising | footer line to vdd (sense) |
-| 13 | falling | sep on |
-| 14 | rising | csel on, write_enable on in a write |
-| 15 | falling | strobe on in a read |
-| 16 | rising | fx and the global row line off, both dummy word lines on, write_enable off |
-| 17 | falling | sep and strobe off |
-| 18 | rising | sense and csel off |
+| 13 | falling | sep on, csel on |
+| 14 | rising | write_enable on in a write, strobe on in a read |
+| 16 | rising | fx and the global row line off, both dummy word lines on, write_enable and strobe off |
+| 17 | falling | sep and csel off |
+| 18 | rising | sense off |
 | 19 | falling | eq on |
 
 With uncompensated high, iso stays on, oc stays off and the footer line stays at vss from 4 to 8 ns.
@@ -112,7 +111,7 @@ table as signoff printed it.
 | sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.83 to 25.15 mV | every corner | extracted strip | sensitivity |
 | offset_sigma | at most 5 mV | 1.84 mV sigma | tt, 40 samples | schematic latch | offset |
 | offset_uncompensated (stretch) | ratio at least 2.5 | 3.34 mV sigma, ratio 1.81 (not met) | tt, 40 samples | schematic latch | offset |
-| access_time | at most 5 ns | 4.85 ns from the local word line (4.58 to 4.85 ns over the corners) | ss_cold | extracted strip | access |
+| access_time | at most 5 ns | 4.32 ns from the local word line (3.94 to 4.32 ns over the corners), with sense, sep, iso, strobe and the dummy word lines 0.25 ns late, cells at the levels that the corner restores, data_out into one sg13g2_buf_1 input and 10 fF | ss_cold | extracted strip | access |
 | checkerboard_typical | 0 bits | 0 bits, 8 runs, all 64 words | tt | macro, extracted strip | checkerboard |
 | corner_rows | 0 bits | 0 bits, 10 runs, every group, under the bounded output skew | every corner | macro, extracted strip | rows |
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
@@ -153,10 +152,13 @@ model_margin to 18.5 mV (fs_hot).
 
 The routed sequencer's outputs switch 0.23 to 0.74 ns after their clock edges, inside the 0.2 to
 0.8 ns window of its constraints, and within 0.171 ns of each other at the slow library, against
-the 0.25 ns that the constraints allow at one library corner (flow bench of the same run). The rows and retention benches apply that bound at every corner (the global row lines, fx,
-eq, oc, the footer bias, csel and the write lines 0.25 ns after the others), the checkerboard and
-ripple benches keep every line 0.2 ns after its edge, and the power bench runs the routed cells
-themselves.
+the 0.25 ns that the constraints allow at one library corner (flow bench of the same run). The
+rows and retention benches apply that bound at every corner in one direction only (the global row
+lines, fx, eq, oc, the footer bias, csel and the write lines 0.25 ns after the others), which
+shortens word line to sense. The access bench applies it in the other direction (sense, sep, iso,
+strobe and the dummy word lines 0.25 ns late), which lengthens word line to output. The
+checkerboard and ripple benches keep every line 0.2 ns after its edge, and the power bench runs
+the routed cells themselves.
 
 The model bench prints, at every corner, the model's and the transistors' signal after the hold (the
 model within 1.2 to 4.0 %), C_S of 16.4 to 19.8 fF, C_B of 55 to 68 fF,
@@ -228,7 +230,7 @@ read at tt, 50 MHz, from the power bench of the CI run at 0548766:
 
 read_power is missed: 1738 uW against the 150 uW of the specification, and it stays in
 signoff/pending. The analog part alone takes 119.6 uW. The sequencer runs ten cycles of its 500 MHz
-clock an access, and its 78 flip-flops and its clock tree take their energy at every edge whether
+clock an access, and its 73 flip-flops and its clock tree take their energy at every edge whether
 a line changes or not. The flip-flops that the sequencer had before (100, with buf_8 clock leaves)
 took 2486 uW on the bench as it stood then, which averaged two of three reads. doc/design_notes.rst gives the attempts, and the self-timed
 access, which times an access from a delay chain that one clock edge starts, is what meets the
