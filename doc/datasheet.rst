@@ -277,9 +277,9 @@ margin (model_margin) at every corner. Its reads (model/read.sp) are those of th
 one group with csel opening the four columns onto their data lines while the latches restore, the
 other three groups on vbl, and the retention bench's output skew (row line, fx, eq, oc, bias and
 csel 0.25 ns late). The transistor signal is the read after the hold in the same deck. At fs_hot it
-comes within 1.9 mV of the whole macro: 72.5 mV for the held zero and 144.6 mV for the held one,
-against 70.6 and 143.5 mV from the retention bench. The figures below are from the model bench of
-the CI run at 0548766, with the sense strip extracted and the stored fraction from the schematic
+comes within 0.6 mV of the whole macro: 69.2 mV for the held zero and 143.8 mV for the held one,
+against 68.6 and 143.4 mV from the retention bench. The figures below are from the model bench of
+the CI run at 51ab717, with the sense strip extracted and the stored fraction from the schematic
 latch.
 
 .. list-table::
@@ -297,65 +297,65 @@ latch.
      - Noise (uV, estimate)
      - log10 P(fail)
    * - tt
-     - 164.1 / 169.5
-     - 110.9 / 110
-     - 3.189
+     - 164.9 / 170.4
+     - 111.4 / 110.4
+     - 3.204
      - 18.11
      - 58.29
      - 0.2556
      - 0.5414
      - 1.789 / 4.205
      - 502.4
-     - -776.2
+     - -782.3
    * - ss_cold
-     - 134.2 / 136.2
-     - 107.6 / 108.6
-     - 1.424
+     - 137.5 / 139.6
+     - 113.6 / 114.4
+     - 1.547
      - 19.85
      - 68.22
      - 0.2598
-     - 0.3207
-     - 2.65 / 4.496
+     - 0.3206
+     - 2.649 / 4.496
      - 433.9
-     - -350.7
+     - -390.6
    * - ff_hot
-     - 190.9 / 191.7
-     - 91.14 / 89.17
-     - 2.217
+     - 192 / 192.6
+     - 82.07 / 80.5
+     - 1.958
      - 16.38
      - 54.91
      - 0.2408
      - 0.6266
      - 1.456 / 4.087
      - 635
-     - -717
+     - -581.7
    * - sf_cold
-     - 140.1 / 145.9
-     - 107.7 / 107.9
-     - 3.951
+     - 140.5 / 146.4
+     - 109 / 109.2
+     - 4.034
      - 18.11
      - 61.83
      - 0.2475
      - 0.4661
      - 2.082 / 4.261
      - 440.6
-     - -558.3
+     - -571.7
    * - fs_hot
-     - 144.1 / 144.6
-     - 71.61 / 72.47
-     - 1.179
+     - 143.4 / 143.8
+     - 68.37 / 69.15
+     - 1.135
      - 18.12
      - 63.03
      - 0.2455
      - 0.477
      - 2.04 / 4.29
      - 611.8
-     - -247.5
+     - -225.7
 
-The compensated offset at tt (1.79 mV) sits near the offset bench's 1.84 mV, and the model's
-uncompensated offset (4.20 mV) above the bench's 3.34 mV. With the footer line settled early, the
+The compensated offset at tt (1.79 mV) sits near the offset bench's 1.83 mV, and the model's
+uncompensated offset (4.20 mV) above the bench's 3.18 mV. With the footer line settled early, the
 pair stores 32 % of a threshold difference at ss_cold and 47 % at sf_cold, against 5 and 19 % before
-group activation. The failure probability is so small because the smallest signal (72 mV, the held
+group activation. The failure probability is so small because the smallest signal (68 mV, the held
 zero at fs_hot) is many times the combined sigma of offset and noise. doc/model_sweep.rst gives the
 same figures over supply and temperature at tt (make model-sweep, run at f0a67ae).
 
@@ -368,8 +368,8 @@ signoff prints "on the schematic" for every row of this configuration, which jud
 macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
 layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
 with estimated wire loads; the power bench runs the routed sequencer as kit cells on the macro's
-vdd. read_power is missed at 1738 uW, 1619 uW of it in the sequencer, and it stays pending (README,
-Power); the analog part alone takes 119.6 uW. The own row shifter_energy is missed (0.076 pJ
+vdd. read_power is missed at 1644 uW, 1523 uW of it in the sequencer, and it stays pending (README,
+Power); the analog part alone takes 120.9 uW. The own row shifter_energy is missed (0.076 pJ
 against 0.05 pJ) and stays pending with its attempts.
 
 Figures
@@ -378,7 +378,7 @@ Figures
 .. figure:: offset_histogram.png
 
    Input-referred offset of the compensated and the uncompensated latch, 40 mismatch samples at tt,
-   schematic latch (offset bench of the CI run at 6003ebf).
+   schematic latch (offset bench of the CI run at 51ab717).
 
 .. figure:: model_signal.png
 
@@ -387,12 +387,13 @@ Figures
 
 .. figure:: read_waveforms.png
 
-   One read at tt, re-simulated from the access bench's deck of the CI run at 6003ebf (extracted strip).
+   The counted read of a one at tt under the access bench's output spread, re-simulated from its
+   deck of the CI run at 51ab717 (extracted strip).
 
 .. figure:: power_breakdown.png
 
-   Energy of one read at tt by supply pin, the analog part alone (power bench of the CI run at
-   6003ebf, extracted strip, with the sequencer in d_cosim).
+   Energy of one read at tt by supply pin, with the sequencer in kit cells (power bench of the CI
+   run at 51ab717, extracted strip).
 
 .. figure:: sense_strip.png
 

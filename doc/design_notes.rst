@@ -829,8 +829,8 @@ csel now opens with sep on the falling edge at 13 ns and closes with it at 17 ns
 at 14 ns and falls at 16 ns. The latch then restores the data line's charge together with the
 bitline, and the output follows the data line as it settles. Synthesis takes csel from sep's
 registers, so the sequencer holds 73 flip-flops instead of 78. The access bench gives 4.319 ns at
-ss_cold and 3.943 to 4.319 ns over the corners (``signoff sim`` of the access bench with the new
-timing).
+ss_cold and 3.943 to 4.319 ns over the corners (``signoff sim`` of the access bench on the tree
+that became commit 9d6c7fa).
 
 The zero's pair split is smaller when csel opens, 76 to 161 mV over the corners against 115 to
 849 mV, and the data line's charge takes it down to 44 mV at ff_hot before the latch pulls it apart
@@ -838,5 +838,11 @@ again (scratch runs of the access deck, no mismatch). The restore gains from the
 scratch runs restored a weak zero to 0.060 V at ss_cold against 0.085 V. The retention bench gives
 retention_one 0.990 V (fs_hot), retention_zero 0.124 V (fs_hot) and held signals of 137.4 and
 68.6 mV, and the model bench gives model_signal 4.03 % (sf_cold) and model_margin 68.4 mV (fs_hot)
-(``signoff sim`` of both benches at every corner with the new timing). The routed sequencer has
+(``signoff sim`` of both benches at every corner on the same tree). The routed sequencer has
 0.0445 ns of setup slack, 0.0356 ns of hold slack and 0.191 ns of output spread (flow/run.sh).
+
+The offset, sensitivity and charge decks share the group's mux deck, so they took the new load on
+data_out too. Its devices moved the fixed-seed mismatch draws of the offset bench: 1.8325 mV
+compensated and 3.1836 mV uncompensated (ratio 1.737) in the CI run at 51ab717, against 1.8445 and
+3.3428 mV (ratio 1.812) from ``signoff sim`` of the offset bench on the same tree with the old
+inverter load.
