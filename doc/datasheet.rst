@@ -357,7 +357,7 @@ uncompensated offset (4.20 mV) above the bench's 3.18 mV. With the footer line s
 pair stores 32 % of a threshold difference at ss_cold and 47 % at sf_cold, against 5 and 19 % before
 group activation. The failure probability is so small because the smallest signal (68 mV, the held
 zero at fs_hot) is many times the combined sigma of offset and noise. doc/model_sweep.rst gives the
-same figures over supply and temperature at tt (make model-sweep, run at f0a67ae).
+same figures over supply and temperature at tt (make model-sweep, run at db923f8).
 
 Results
 -------
@@ -383,7 +383,7 @@ Figures
 .. figure:: model_signal.png
 
    Bitline signal of a held one and zero after 5 us over supply and temperature at tt process,
-   model as lines and transistor points as markers (make model-sweep, the run at f0a67ae).
+   model as lines and transistor points as markers (make model-sweep, the run at db923f8).
 
 .. figure:: read_waveforms.png
 

@@ -168,7 +168,7 @@ the kT/C noise of the pair as an estimate from .noise (434 to 635 uV) and the fa
 a read. Its transistor signal is the read after the hold as the macro makes it, csel opening the
 columns onto the data lines, the other groups on vbl and the retention bench's output skew
 (datasheet, Model). doc/model_sweep.rst gives the model over supply and temperature (make
-model-sweep, run at f0a67ae).
+model-sweep, run at db923f8).
 
 The held signals are the change in pair difference on the stored cell's own column, from just
 before the word line rises to just before sense, in the read after the 5 us hold. The same run
