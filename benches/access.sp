@@ -64,10 +64,12 @@ save v(xgroup.wl2) v(xgroup.wl4) v(row_b2) v(row_b4) v(fx) v(data_out) v(bl0) v(
 tran 50p 80n
 let half_vpp = v(vpp)[0]/2
 let half_vdd = v(vdd)[0]/2
-meas tran wl_zero when v(xgroup.wl2)=half_vpp rise=1 from=40n
-meas tran out_zero when v(data_out)=half_vdd fall=1 from=40n
-meas tran wl_one when v(xgroup.wl4)=half_vpp rise=1 from=60n
-meas tran out_one when v(data_out)=half_vdd rise=1 from=60n
+let zero_read = 40e-9
+let one_read = 60e-9
+meas tran wl_zero when v(xgroup.wl2)=half_vpp rise=1 from=$&zero_read
+meas tran out_zero when v(data_out)=half_vdd fall=1 from=$&zero_read
+meas tran wl_one when v(xgroup.wl4)=half_vpp rise=1 from=$&one_read
+meas tran out_one when v(data_out)=half_vdd rise=1 from=$&one_read
 let zero_ns = (out_zero - wl_zero)*1e9
 let one_ns = (out_one - wl_one)*1e9
 let wl_to_dout_ns = zero_ns
@@ -80,10 +82,10 @@ let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
 
 * GLOBAL TO LOCAL
 * The sub-word driver's own delay, from the later of its two inputs to the local word line.
-meas tran row_zero when v(row_b2)=half_vpp fall=1 from=40n
-meas tran fx_zero when v(fx)=half_vpp rise=1 from=40n
-meas tran row_one when v(row_b4)=half_vpp fall=1 from=60n
-meas tran fx_one when v(fx)=half_vpp rise=1 from=60n
+meas tran row_zero when v(row_b2)=half_vpp fall=1 from=$&zero_read
+meas tran fx_zero when v(fx)=half_vpp rise=1 from=$&zero_read
+meas tran row_one when v(row_b4)=half_vpp fall=1 from=$&one_read
+meas tran fx_one when v(fx)=half_vpp rise=1 from=$&one_read
 let input_zero = fx_zero
 if row_zero gt fx_zero
   let input_zero = row_zero
@@ -96,8 +98,8 @@ let global_to_local_ns = (wl_zero - input_zero)*1e9
 if (wl_one - input_one)*1e9 gt global_to_local_ns
   let global_to_local_ns = (wl_one - input_one)*1e9
 end
-let zero_read_ns = 40
-let one_read_ns = 60
+let zero_read_ns = zero_read*1e9
+let one_read_ns = one_read*1e9
 print wl_to_dout_ns zero_ns one_ns zero_read_ns one_read_ns bl_minus_vbl_mv global_to_local_ns
 
 * VBL AT THE LAST ACCESS
