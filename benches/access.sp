@@ -59,7 +59,7 @@ xgroup row_b0 row_b1 row_b2 row_b3 row_b4 row_b5 row_b6 row_b7 row_b8 row_b9 row
 + v(xgroup.xcolumn3.s4)={0.25*vdd}
 
 .control
-save v(xgroup.wl2) v(xgroup.wl4) v(row_b2) v(row_b4) v(fx) v(data_out) v(bl0) v(vbl) v(vpp) v(vdd) v(fg)
+save v(xgroup.wl2) v(xgroup.wl4) v(row_b2) v(row_b4) v(fx) v(data_out0) v(bl0) v(vbl) v(vpp) v(vdd) v(fg)
 + i(vmeter_footer)
 tran 50p 80n
 let half_vpp = v(vpp)[0]/2
@@ -67,9 +67,9 @@ let half_vdd = v(vdd)[0]/2
 let zero_read = 40e-9
 let one_read = 60e-9
 meas tran wl_zero when v(xgroup.wl2)=half_vpp rise=1 from=$&zero_read
-meas tran out_zero when v(data_out)=half_vdd fall=1 from=$&zero_read
+meas tran out_zero when v(data_out0)=half_vdd fall=1 from=$&zero_read
 meas tran wl_one when v(xgroup.wl4)=half_vpp rise=1 from=$&one_read
-meas tran out_one when v(data_out)=half_vdd rise=1 from=$&one_read
+meas tran out_one when v(data_out0)=half_vdd rise=1 from=$&one_read
 let zero_ns = (out_zero - wl_zero)*1e9
 let one_ns = (out_one - wl_one)*1e9
 let wl_to_dout_ns = zero_ns

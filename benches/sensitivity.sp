@@ -1,4 +1,5 @@
-* sensitivity: a 25 mV signal of either polarity on every latch of one strip, compensated
+* sensitivity: a 25 mV signal of either polarity on every latch of one strip, compensated, read
+* through the column muxes to data_out
 * Even row 4 and odd row 5 are read in every pass, so every latch sees both polarities, one with its
 * cell on bl and the other with its cell on blb. Pass 1 reads them at known levels, pass 2 at levels
 * set for +25 mV and -25 mV of pair difference between the word-line edge and sense, and pass 3 at
@@ -30,10 +31,12 @@ rrow_b12 row_b12 vpp 1
 rrow_b13 row_b13 vpp 1
 rrow_b14 row_b14 vpp 1
 rrow_b15 row_b15 vpp 1
-rcsel0 csel_in0 vss 50
+vcsel0 csel0_source 0 pulse(0 {vdd} 13.25n 50p 50p 3.95n 20n)
+rcsel0 csel0_source csel_in0 50
+vstrobe strobe_source 0 pulse(0 {vdd} {14.25n+spread} 50p 50p 1.95n 20n)
+rstrobe strobe_source strobe_in 50
 rwe write_enable_in vss 50
 rwd wd_in0 vss 50
-rstrobe strobe_in vss 50
 
 * DUMMY WORD LINES
 * The first access reads an even row, so dwl_blb rises with its word line. The second reads an odd
@@ -63,7 +66,7 @@ xgroup row_b0 row_b1 row_b2 row_b3 row_b4 row_b5 row_b6 row_b7 row_b8 row_b9 row
 
 .control
 save v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2)
-+ v(bl3) v(blb3) v(vbl) v(vdd)
++ v(bl3) v(blb3) v(vbl) v(vdd) v(data_out0) v(data_out1) v(data_out2) v(data_out3)
 let target = 0.025
 let sign = vector(8)
 let slot = 0
@@ -139,10 +142,13 @@ tran 20p 38.2n
 source $ROOT/benches/pair_signal.ngs
 
 * COUNTED READS
-* Resolve time runs from the sense edge until the pair has split by half of vdd. A pair that has not
-* split that far when sense ends at 18 ns is given the whole 5.75 ns.
+* A read counts as an error when data_out, latched at the fall of strobe, disagrees with the sign of
+* the signal. pair_errors counts the pairs that disagree at 15.9 ns. Resolve time runs from the sense
+* edge until the pair has split by half of vdd. A pair that has not split that far when sense ends
+* at 18 ns is given the whole 5.75 ns.
 let half_vdd = v(vdd)[0]/2
 let errors = 0
+let pair_errors = 0
 let signal_min_mv = 1000*minimum(abs(signal))
 let signal_max_mv = 1000*maximum(abs(signal))
 let resolve_ns = 0
@@ -152,13 +158,18 @@ while slot lt 8
   let column = slot - 4*access
   let t_sense = 20n*access + 12.25n
   let t_done = 20n*access + 15.9n
+  let t_out = 20n*access + 18n
   let t_end = 20n*access + 18n
   meas tran bl_done find v(bl$&column) at=$&t_done
   meas tran blb_done find v(blb$&column) at=$&t_done
+  meas tran out find v(data_out$&column) at=$&t_out
   let split = abs(v(bl$&column) - v(blb$&column))
   let t_split = 20n*access + 18n
   meas tran t_split when split=$&half_vdd rise=1 from=$&t_sense to=$&t_end
   if signal[slot]*(bl_done - blb_done) le 0
+    let pair_errors = pair_errors + 1
+  end
+  if signal[slot]*(out - half_vdd) le 0
     let errors = errors + 1
   end
   let resolve = (t_split - t_sense)*1e9
@@ -167,5 +178,5 @@ while slot lt 8
   end
   let slot = slot + 1
 end
-print errors signal_min_mv signal_max_mv resolve_ns
+print errors pair_errors signal_min_mv signal_max_mv resolve_ns
 .endc

@@ -22,7 +22,7 @@ ENERGY_ITEM = re.compile(r"^(\w+)_(vdd|vpp)_pj$")
 WORD_LINES = {"zero": "xgroup.wl2", "one": "xgroup.wl4"}
 BITLINES = ["bl0", "blb0", "vbl"]
 LATCH_NODES = ["xgroup.xstrip.san0", "xgroup.xstrip.sap0"]
-OUTPUT_NODES = ["strobe", "data_out"]
+OUTPUT_NODES = ["strobe", "data_out0"]
 SUPPLIES = ["vdd", "vpp"]
 
 
@@ -278,7 +278,7 @@ def plot_read(run, out, run_label):
     vdd = data["v(vdd)"][0]
     # The deck reads each row once before the counted read, which starts at {value}_read_ns.
     start = crossing(time, data[f"v({word_line})"], vpp / 2, True, figures[f"{value}_read_ns"] * 1e-9)
-    end = crossing(time, data["v(data_out)"], vdd / 2, value == "one", start)
+    end = crossing(time, data["v(data_out0)"], vdd / 2, value == "one", start)
     window = [index for index, moment in enumerate(time) if start - 2e-9 <= moment <= start + 8e-9]
 
     def trace(axes, node, label):
