@@ -42,7 +42,7 @@ rdwl_blb dwl_blb_source dwl_blb_in 50
 
 .include benches/group_phases.spice
 .include benches/group_drive.spice
-.include benches/group_mux.spice
+.include benches/group_read.spice
 
 * GROUP
 xgroup row_b0 row_b1 row_b2 row_b3 row_b4 row_b5 row_b6 row_b7 row_b8 row_b9 row_b10 row_b11 row_b12

@@ -1,9 +1,10 @@
 * the macro's line drivers for one column group
 * The group's lines are eq_line, iso, oc, fx, dwl_bl, dwl_blb, fg, sepb, vbl, csel0, write_enable,
-* wd0 and strobe, which the column muxes (benches/group_mux.spice) or the deck's own muxes take. The deck
-* drives eq_in, iso_in, oc_in, fx_in, bias_in, sense_in and sep_in (benches/group_phases.spice),
-* drives each row that it reads through row_drive, ties the row lines that it does not read to vpp,
-* and drives dwl_bl_in, dwl_blb_in, csel_in0, write_enable_in, wd_in0 and strobe_in.
+* wd0 and strobe, which the column muxes (benches/group_mux.spice or benches/group_read.spice) or the
+* deck's own muxes take. The deck drives eq_in, iso_in, oc_in, fx_in, bias_in, sense_in and sep_in
+* (benches/group_phases.spice), drives each row that it reads through row_drive, ties the row lines
+* that it does not read to vpp, and drives dwl_bl_in, dwl_blb_in, csel_in0, write_enable_in, wd_in0
+* and strobe_in.
 
 vvdd vdd 0 {vdd}
 vvpp vpp 0 {vpp}

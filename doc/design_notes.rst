@@ -846,3 +846,32 @@ data_out too. Its devices moved the fixed-seed mismatch draws of the offset benc
 compensated and 3.1836 mV uncompensated (ratio 1.737) in the CI run at 51ab717, against 1.8445 and
 3.3428 mV (ratio 1.812) from ``signoff sim`` of the offset bench on the same tree with the old
 inverter load.
+
+25 mV read through the column mux
+---------------------------------
+
+The sensitivity bench decided on the bitlines with csel and strobe held low, so no run with
+mismatch read through the column mux, and the macro benches read through it without mismatch. The
+bench now reads as the macro does: the four muxes of group 0, csel opening at 13 ns and strobe high
+from 14 to 16 ns, the data lines precharged to vdd, and each data_out into one sg13g2_buf_1 input
+and 10 fF. At ff_hot it read a 25 mV signal wrong in 16 of 40 samples, 17 reads in all, each one a
+negative signal read as a one, and the pair itself had flipped in every case (``signoff sim`` of the
+sensitivity bench at b78e0eb).
+
+csel opens 1 ns after sense, while a 25 mV signal has split the pair by only a few tens of mV, and
+the charge of both data lines lands on the bitlines. The data line dl carries the gates of the
+output latch's sample stage (MINP and MINN, 2.3 um of gate), but dlb carried none, so bl took more
+charge than blb and every read leaned towards a one.
+
+dlb now carries MINPB and MINNB, dummies of the sample stage with their drains and sources on the
+rails, so both data lines load their bitlines alike. The bench then read every 25 mV signal right
+in 40 samples at each corner, with signals of 24.81 to 25.18 mV, and the pairs at ff_hot split by
+half of vdd within 3.14 to 3.65 ns of sense, where the failing run left some unsplit at 18 ns. Word
+line to output stays at 4.29 ns at ss_cold (3.96 to 4.29 ns over the corners) with the access bench
+now reading through the four muxes (``signoff sim`` of both benches at every corner, on the commit
+that adds the dummies).
+
+The offset bench keeps one mux across the group's four columns with csel low, as before, and the
+sensitivity and access benches take the four muxes (benches/group_read.spice). The two dummies of
+each mux moved the offset bench's fixed-seed draws, which now give 1.775 mV compensated and 3.513 mV
+uncompensated (``signoff sim`` of the offset bench at tt on the same commit).

@@ -350,6 +350,12 @@ integration). E2, E4, E5, E9, E10 and E12 to E15 stay open with it.
        ss_cold.
      - csel opens with sep at 13 ns and strobe at 14 ns: 4.32 ns.
      - access_time (access bench)
+   * - E18
+     - serious
+     - Read through the column mux at ff_hot, 16 of 40 samples read a 25 mV signal wrong. Only dl
+       carried the output latch's gates.
+     - Dummy gates on dlb: 0 wrong reads.
+     - sense_25mv, strip_25mv (sensitivity bench)
    * - E11
      - serious
      - hv word-line devices do not track lv inverters at the cold corners, so one chain factor for

@@ -382,6 +382,18 @@ C {lab_pin.sym} 8180 -470 0 1 {name=l379 sig_type=std_logic lab=data_out}
 C {lab_pin.sym} 8180 -530 0 1 {name=l380 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8180 -500 0 1 {name=l381 sig_type=std_logic lab=vdd}
 T {twice the nmos for even edges} 8290 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7260 -360 0 0 {name=MINPB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7240 -360 0 0 {name=l391 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 7280 -330 0 1 {name=l392 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7280 -390 0 1 {name=l393 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7280 -360 0 1 {name=l394 sig_type=std_logic lab=vdd}
+T {dummy of MINP, so dlb carries the gate load of dl and both bitlines take the same charge when csel opens} 7390 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8160 -360 0 0 {name=MINNB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8140 -360 0 0 {name=l395 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 8180 -390 0 1 {name=l396 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8180 -330 0 1 {name=l397 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8180 -360 0 1 {name=l398 sig_type=std_logic lab=vss}
+T {dummy of MINN} 8290 -370 0 0 0.2 0.2 {}
 T {DATA LINE WIRING} 9000 -1280 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cpara.sym} 9060 -1200 0 0 {name=CDL model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 9060 -1230 0 1 {name=l385 sig_type=std_logic lab=dl}
