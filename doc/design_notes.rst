@@ -875,3 +875,14 @@ The offset bench keeps one mux across the group's four columns with csel low, as
 sensitivity and access benches take the four muxes (benches/group_read.spice). The two dummies of
 each mux moved the offset bench's fixed-seed draws, which now give 1.775 mV compensated and 3.513 mV
 uncompensated (``signoff sim`` of the offset bench at tt on the same commit).
+
+CPU time of the read through the muxes
+--------------------------------------
+
+The four muxes add 252 devices to the 484 of the sensitivity deck. One sample at tt took 110 s
+against 74 s with the single mux, run side by side, and device evaluation took most of it. The deck
+now sets ``.option klu``, which took the same sample to 96 s. Over the 40 samples at ss_cold, KLU
+and the default solver gave the same reads, and the signals differed by at most 0.01 mV (``signoff
+sim`` of the sensitivity bench with each solver). The macro decks keep the default solver, because
+with KLU the retention deck at tt failed every stepping method of its operating point, and the
+transient operating point that ngspice then takes drops the initial conditions.
