@@ -277,9 +277,9 @@ margin (model_margin) at every corner. Its reads (model/read.sp) are those of th
 one group with csel opening the four columns onto their data lines while the latches restore, the
 other three groups on vbl, and the retention bench's output skew (row line, fx, eq, oc, bias and
 csel 0.25 ns late). The transistor signal is the read after the hold in the same deck. At fs_hot it
-comes within 0.6 mV of the whole macro: 69.2 mV for the held zero and 143.8 mV for the held one,
-against 68.6 and 143.4 mV from the retention bench. The figures below are from the model bench of
-the CI run at 51ab717, with the sense strip extracted and the stored fraction from the schematic
+comes within 0.6 mV of the whole macro: 73.8 mV for the held zero and 142.5 mV for the held one,
+against 73.2 and 142.2 mV from the retention bench. The figures below are from the model bench of
+the CI run at 7bdc00f, with the sense strip extracted and the stored fraction from the schematic
 latch.
 
 .. list-table::
@@ -297,65 +297,65 @@ latch.
      - Noise (uV, estimate)
      - log10 P(fail)
    * - tt
-     - 164.9 / 170.4
-     - 111.4 / 110.4
-     - 3.204
+     - 164.5 / 169.9
+     - 112.3 / 111.3
+     - 3.210
      - 18.11
      - 58.29
      - 0.2556
      - 0.5414
      - 1.789 / 4.205
      - 502.4
-     - -782.3
+     - -796
    * - ss_cold
-     - 137.5 / 139.6
-     - 113.6 / 114.4
-     - 1.547
+     - 137.1 / 139.3
+     - 114.5 / 115.3
+     - 1.571
      - 19.85
      - 68.22
      - 0.2598
      - 0.3206
      - 2.649 / 4.496
      - 433.9
-     - -390.6
+     - -396.8
    * - ff_hot
-     - 192 / 192.6
-     - 82.07 / 80.5
-     - 1.958
+     - 191.5 / 192.3
+     - 88.38 / 86.48
+     - 2.193
      - 16.38
      - 54.91
      - 0.2408
      - 0.6266
      - 1.456 / 4.087
      - 635
-     - -581.7
+     - -674.2
    * - sf_cold
-     - 140.5 / 146.4
-     - 109 / 109.2
-     - 4.034
+     - 140.4 / 146.3
+     - 109.4 / 109.5
+     - 4.002
      - 18.11
      - 61.83
      - 0.2475
      - 0.4661
      - 2.082 / 4.261
      - 440.6
-     - -571.7
+     - -575.4
    * - fs_hot
-     - 143.4 / 143.8
-     - 68.37 / 69.15
-     - 1.135
+     - 141.9 / 142.5
+     - 72.96 / 73.77
+     - 1.097
      - 18.12
      - 63.03
      - 0.2455
      - 0.477
      - 2.04 / 4.29
      - 611.8
-     - -225.7
+     - -256.8
 
-The compensated offset at tt (1.79 mV) sits near the offset bench's 1.83 mV, and the model's
-uncompensated offset (4.20 mV) above the bench's 3.18 mV. With the footer line settled early, the
+The compensated offset at tt (1.79 mV) sits near the offset bench's 1.77 mV, and the model's
+uncompensated offset (4.20 mV) above the bench's 3.51 mV. With the footer line settled early, the
 pair stores 32 % of a threshold difference at ss_cold and 47 % at sf_cold, against 5 and 19 % before
-group activation. The failure probability is so small because the smallest signal (68 mV, the held
+group activation. The failure probability is so small because the smallest signal (73 mV, the held
 zero at fs_hot) is many times the combined sigma of offset and noise. doc/model_sweep.rst gives the
 same figures over supply and temperature at tt (make model-sweep, run at db923f8).
 
@@ -368,8 +368,10 @@ signoff prints "on the schematic" for every row of this configuration, which jud
 macro without a Liberty view. The sense strip in it is the capacitance-only extraction of its drawn
 layout wherever it appears, as each run's cells.spice shows, and the other blocks are schematics
 with estimated wire loads; the power bench runs the routed sequencer as kit cells on the macro's
-vdd. read_power is missed at 1644 uW, 1523 uW of it in the sequencer, and it stays pending (README,
-Power); the analog part alone takes 120.9 uW. The own row shifter_energy is missed (0.076 pJ
+vdd. sense_25mv and strip_25mv are read as the macro reads, through the four column muxes of the
+group to data_out, with csel opening at 13 ns, strobe high from 14 to 16 ns and the data lines
+precharged to vdd. read_power is missed at 1645 uW, 1524 uW of it in the sequencer, and it stays
+pending (README, Power); the analog part alone takes 121.5 uW. The own row shifter_energy is missed (0.076 pJ
 against 0.05 pJ) and stays pending with its attempts.
 
 Figures
@@ -378,7 +380,7 @@ Figures
 .. figure:: offset_histogram.png
 
    Input-referred offset of the compensated and the uncompensated latch, 40 mismatch samples at tt,
-   schematic latch (offset bench of the CI run at 51ab717).
+   schematic latch (offset bench of the CI run at 7bdc00f).
 
 .. figure:: model_signal.png
 
@@ -388,12 +390,12 @@ Figures
 .. figure:: read_waveforms.png
 
    The counted read of a one at tt under the access bench's output spread, re-simulated from its
-   deck of the CI run at 51ab717 (extracted strip).
+   deck of the CI run at 7bdc00f (extracted strip).
 
 .. figure:: power_breakdown.png
 
    Energy of one read at tt by supply pin, with the sequencer in kit cells (power bench of the CI
-   run at 51ab717, extracted strip).
+   run at 7bdc00f, extracted strip).
 
 .. figure:: sense_strip.png
 

@@ -98,7 +98,7 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 51ab717 (`signoff
+Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 7bdc00f (`signoff
 run` on signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by
 layout/sense_strip.py and simulated from its capacitance-only extraction wherever it appears, in
 the strip benches and in the whole macro alike. Every other block is simulated from its schematic
@@ -108,18 +108,18 @@ table as signoff printed it.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, signal 24.83 to 25.13 mV | every corner | extracted strip | sensitivity |
-| offset_sigma | at most 5 mV | 1.83 mV sigma | tt, 40 samples | schematic latch | offset |
-| offset_uncompensated (stretch) | ratio at least 2.5 | 3.18 mV sigma, ratio 1.74 (not met) | tt, 40 samples | schematic latch | offset |
-| access_time | at most 5 ns | 4.32 ns from the local word line (3.94 to 4.32 ns over the corners), with sense, sep, iso, strobe and the dummy word lines 0.25 ns late, cells at the levels that the corner restores, data_out into one sg13g2_buf_1 input and 10 fF | ss_cold | extracted strip | access |
+| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, read as the macro reads through the four column muxes to data_out (csel from 13 ns, strobe from 14 to 16 ns, data lines precharged to vdd), signal 24.81 to 25.18 mV | every corner | extracted strip | sensitivity |
+| offset_sigma | at most 5 mV | 1.77 mV sigma | tt, 40 samples | schematic latch | offset |
+| offset_uncompensated (stretch) | ratio at least 2.5 | 3.51 mV sigma, ratio 1.98 (not met) | tt, 40 samples | schematic latch | offset |
+| access_time | at most 5 ns | 4.29 ns from the local word line (3.96 to 4.29 ns over the corners), with sense, sep, iso, strobe and the dummy word lines 0.25 ns late, cells at the levels that the corner restores, data_out into one sg13g2_buf_1 input and 10 fF | ss_cold | extracted strip | access |
 | checkerboard_typical | 0 bits | 0 bits, 8 runs, all 64 words | tt | macro, extracted strip | checkerboard |
 | corner_rows | 0 bits | 0 bits, 10 runs, every group, under the bounded output skew | every corner | macro, extracted strip | rows |
 | ripple_rows | 0 bits | 0 bits | every corner | macro, extracted strip | ripple |
-| retention_one | at least 0.85 V | 0.990 V | fs_hot | macro, extracted strip | retention |
-| retention_zero | at most 0.2 V | 0.124 V | fs_hot | macro, extracted strip | retention |
-| read_power | at most 150 uW | 1644 uW, 1523 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells | power |
-| model_signal | at most 10 % | 4.03 % (1.13 % at fs_hot) | sf_cold | model against the read after the hold as the macro makes it | model |
-| model_margin | at least 40 mV | 68.4 mV, the held zero | fs_hot | model | model |
+| retention_one | at least 0.85 V | 0.985 V | fs_hot | macro, extracted strip | retention |
+| retention_zero | at most 0.2 V | 0.106 V | fs_hot | macro, extracted strip | retention |
+| read_power | at most 150 uW | 1645 uW, 1524 uW of it in the sequencer (missed, pending) | tt | macro, extracted strip, sequencer in kit cells | power |
+| model_signal | at most 10 % | 4.00 % (1.10 % at fs_hot) | sf_cold | model against the read after the hold as the macro makes it | model |
+| model_margin | at least 40 mV | 73.0 mV, the held zero | fs_hot | model | model |
 | sequencer_bench, sequencer_checks | 0 failures, at least 64 checks | 0 failures in 25710 checks | | RTL in Icarus | logic |
 | sequencer_reset | 0 unknown outputs | 0 | | RTL in Icarus | reset |
 | sequencer_setup | at least 0 ns | 0.045 ns (slow library) | | routed sequencer | flow |
@@ -130,10 +130,10 @@ The project's own rows:
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| sensitivity_signal_low, _high | 24 to 26 mV | 24.83 to 25.13 mV | sf_cold, ff_hot | sensitivity |
+| sensitivity_signal_low, _high | 24 to 26 mV | 24.81 to 25.18 mV | fs_hot, fs_hot | sensitivity |
 | ripple_at_pins | at least 60 mV | 261.6 mV | ss_cold | ripple |
-| held_one_signal | at least 100 mV | 137.4 mV under the bounded output skew | ss_cold | retention |
-| held_zero_signal | at least 60 mV | 68.6 mV under the bounded output skew | fs_hot | retention |
+| held_one_signal | at least 100 mV | 137.1 mV under the bounded output skew | ss_cold | retention |
+| held_zero_signal | at least 60 mV | 73.2 mV under the bounded output skew | fs_hot | retention |
 | power_read_errors | 0 bits | 0 bits in two words | tt | power |
 | startup_lines_low | at most 0.3 V | 0.116 V (local word lines and oc; fx up to 0.549 V) | ss_cold | startup |
 | shifter_energy | at most 0.05 pJ | 0.076 pJ (missed, pending) | tt | shifter |
@@ -148,7 +148,7 @@ The project's own rows:
 
 The planted faults of that run were caught: kick_cap_on_b takes startup_lines_low to 2.38 V
 (sf_cold), late_word_line gives the RTL bench 6213 failures, and small_storage_cap takes
-model_margin to -64.8 mV (ff_hot), the model's held zero signal with the wrong sign.
+model_margin to 20.2 mV (ff_hot).
 
 The routed sequencer's outputs switch 0.24 to 0.76 ns after their clock edges, inside the 0.2 to
 0.8 ns window of its constraints, and within 0.191 ns of each other at the slow library, against
@@ -163,7 +163,7 @@ the routed cells themselves.
 The model bench prints, at every corner, the model's and the transistors' signal after the hold (the
 model within 1.1 to 4.0 %), C_S of 16.4 to 19.8 fF, C_B of 55 to 68 fF,
 the stored fraction of a threshold difference (0.32 at ss_cold to 0.63 at ff_hot), the compensated
-and uncompensated offsets (1.79 and 4.20 mV at tt against 1.83 and 3.18 mV from the offset bench),
+and uncompensated offsets (1.79 and 4.20 mV at tt against 1.77 and 3.51 mV from the offset bench),
 the kT/C noise of the pair as an estimate from .noise (434 to 635 uV) and the failure probability of
 a read. Its transistor signal is the read after the hold as the macro makes it, csel opening the
 columns onto the data lines, the other groups on vbl and the retention bench's output skew
@@ -214,22 +214,22 @@ on the macro's vdd, in the same run as the analog part. It meters every block's 
 (kappa_core gives each function its own vdd or vpp pin, and kappa_macro ties them) and the charge
 that each vpp line's driver delivers. It reads row 0 of group 0 and then row 1 of group 1, checks
 both words, and meters the second read; the first starts from the settled reference. Energy of one
-read at tt, 50 MHz, from the power bench of the CI run at 51ab717:
+read at tt, 50 MHz, from the power bench of the CI run at 7bdc00f:
 
 | Item | pJ an access |
 |---|---|
 | sequencer in kit cells, with its clock tree and routed wires | 30.47 |
-| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.632 |
+| vpp lines' own load (floors of the row, eq, iso, oc, fx and dummy lines) | 0.631 |
 | shifters' own energy from vpp (7 shifter cycles) | 0.506 |
-| latches and restore (4 pairs) | 0.366 |
+| latches and restore (4 pairs) | 0.369 |
 | footer driver | 0.171 |
 | divider and charge returns | 0.078 |
-| kit buffers, column muxes, shifters' vdd, data lines | 0.659 |
-| bench's output load | 0.006 |
-| total | 32.89 (1644 uW) |
+| kit buffers, column muxes, shifters' vdd, data lines | 0.670 |
+| bench's output load | 0.005 |
+| total | 32.90 (1645 uW) |
 
-read_power is missed: 1644 uW against the 150 uW of the specification, and it stays in
-signoff/pending. The analog part alone takes 120.9 uW. The sequencer runs ten cycles of its 500 MHz
+read_power is missed: 1645 uW against the 150 uW of the specification, and it stays in
+signoff/pending. The analog part alone takes 121.5 uW. The sequencer runs ten cycles of its 500 MHz
 clock an access, and its 73 flip-flops and its clock tree take their energy at every edge whether
 a line changes or not. The flip-flops that the sequencer had before (100, with buf_8 clock leaves)
 took 2486 uW on the bench as it stood then, which averaged two of three reads. doc/design_notes.rst gives the attempts, and the self-timed
@@ -269,40 +269,42 @@ make picture            # doc/sense_strip.png from that GDS
 ## CPU time
 
 Each run is one ngspice thread. The table gives every bench's runs and CPU time in the CI run at
-51ab717, taken from each run folder's times (a run's wall time with every core busy, which is close
+7bdc00f, taken from each run folder's times (a run's wall time with every core busy, which is close
 to its CPU time).
 
 | Bench | Runs | Accesses a run | CPU each | CPU in all |
 |---|---|---|---|---|
-| checkerboard, tt | 8 | 32 (16 words written, 16 read) | 23.8 to 26.1 min | 197.5 min |
-| sensitivity, one group, 40 samples at 5 corners | 200 | 6 (three passes of two; the first at steps of up to 100 ps) | 33 to 63 s | 152.2 min |
-| rows, 5 corners, 2 patterns, bounded output skew | 10 | 16 | 11.5 to 15.4 min | 136.0 min |
-| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 12.2 to 14.3 min | 66.4 min |
-| offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 31 to 64 s | 31.6 min |
-| retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 3.4 to 4.0 min | 18.2 min |
-| model, 5 corners | 5 | 2 reads of one group with the macro's four muxes and the other three groups on vbl, a 5 us hold between, and three short decks | 2.3 to 2.8 min | 12.6 min |
-| power, tt, sequencer in kit cells | 1 | 2 | 11.7 min | 11.7 min |
-| startup, 5 corners, whole macro | 5 | none | 1.5 to 2.0 min | 9.1 min |
-| access, one group, 5 corners, output spread | 5 | 4 (two to restore the cells, two counted) | 25 to 27 s | 2.1 min |
-| chain, 5 corners | 5 | two starts of one chain and its replica | 18 to 21 s | 1.6 min |
+| sensitivity, one group with its four column muxes, 40 samples at 5 corners | 200 | 6 (three passes of two; the first at steps of up to 100 ps) | 52 to 94 s | 224.1 min |
+| checkerboard, tt | 8 | 32 (16 words written, 16 read) | 23.1 to 23.8 min | 188.0 min |
+| rows, 5 corners, 2 patterns, bounded output skew | 10 | 16 | 12.9 to 15.0 min | 138.5 min |
+| ripple, 5 corners | 5 | 16, spaced by an idle cycle | 15.3 to 16.2 min | 79.7 min |
+| offset, secant search in both modes, 40 samples | 40 | 5 to 9 transients of 15 ns | 23 to 61 s | 27.4 min |
+| retention, 5 corners, bounded output skew | 5 | 2 and a 5 us hold | 4.1 to 4.8 min | 22.2 min |
+| power, tt, sequencer in kit cells | 1 | 2 | 15.7 min | 15.7 min |
+| model, 5 corners | 5 | 2 reads of one group with the macro's four muxes and the other three groups on vbl, a 5 us hold between, and three short decks | 2.8 to 2.9 min | 14.2 min |
+| startup, 5 corners, whole macro | 5 | none | 1.9 to 2.2 min | 10.3 min |
+| access, one group with its four column muxes, 5 corners, output spread | 5 | 4 (two to restore the cells, two counted) | 32 to 43 s | 3.1 min |
+| chain, 5 corners | 5 | two starts of one chain and its replica | 19 to 22 s | 1.7 min |
 | shifter, 5 corners | 5 | none | 3 to 5 s | 0.3 min |
-| flow, routed sequencer (2 cores) | 1 | none | 79 s | 1.3 min (wall) |
-| build, the flow again for the power bench's cells (2 cores, `make cells`) | 1 | none | | within the build's 110 s |
-| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | 3 to 4 s | 0.1 min |
-| planted faults (startup, model and logic rows again) | 3 | as their benches | | 6.6 min (wall) |
+| flow, routed sequencer (2 cores) | 1 | none | | within the sign-off |
+| build, the flow again for the power bench's cells (2 cores, `make cells`) | 1 | none | | within the build's 109 s |
+| logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | | within the sign-off |
+| planted faults (startup, model and logic rows again) | 3 | as their benches | | 9.2 min (wall) |
 
-The benches took about 641 CPU-minutes, and the whole run took 95.5 minutes on 8 cores (build
-110 s, unit tests 15 s, sign-off 93.4 minutes): over the 60 minutes that CI must keep to, within
-its hard limit of 120. Benches whose decks did not change ran 1.15 to 1.3 times longer than in the
-CI run at 0548766, which took 80.2 minutes (chain 1.6 CPU-minutes against 1.4, startup 9.1 against
-7.9, sensitivity 152.2 against 117.5 with only the load on data_out added), so most of the rise
-comes from the machine. The three whole-macro rows that the specification locks take 400
-CPU-minutes, 50 minutes on 8 cores, and every access in them writes or reads a word that its row
-asks for: the checkerboard writes and reads all 64 words at tt, and rows 0 and 15 are written and
-read at every corner, with and without ripple. signoff starts the benches in the order of the
-specification's rows, so the power bench starts after the macro benches. It meters one read after
-one unmetered read. The model bench's read holds the macro's four muxes and idle groups, and runs
-again in its planted fault.
+The benches took about 725 CPU-minutes, and the whole run took 112.2 minutes on 8 cores (build
+109 s, unit tests 22 s, sign-off 110 minutes): over the 60 minutes that CI must keep to, and within
+7.8 minutes of its hard limit of 120. The sensitivity bench took 224.1 CPU-minutes against 152.2 in
+the CI run at 51ab717, because it now reads through the group's four column muxes, which add 252
+devices to its 484. Its deck uses KLU, which reads as the default solver does and saves about 15 %
+of that. Benches whose decks did not change ran up to 1.2 times longer than in the CI run at
+51ab717 (ripple 79.7 CPU-minutes against 66.4, startup 10.3 against 9.1), and the planted faults
+took 550 s against 397 s. The three whole-macro rows that the specification locks take 406
+CPU-minutes, and every access in them writes or reads a word that its row asks for: the
+checkerboard writes and reads all 64 words at tt, and rows 0 and 15 are written and read at every
+corner, with and without ripple. signoff starts the benches in the order of the specification's
+rows, so the single power run started after the macro benches and ran alone for about its last 9
+minutes. It meters one read after one unmetered read. The model bench's read holds the macro's four
+muxes and idle groups, and runs again in its planted fault.
 
 ## Layout of the repository
 
