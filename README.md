@@ -291,20 +291,20 @@ to its CPU time).
 | logic and reset, Icarus | 2 | checkerboard, its inverse and 400 random accesses; 144 resets | | within the sign-off |
 | planted faults (startup, model and logic rows again) | 3 | as their benches | | 9.2 min (wall) |
 
-The benches took about 725 CPU-minutes, and the whole run took 112.2 minutes on 8 cores (build
-109 s, unit tests 22 s, sign-off 110 minutes): over the 60 minutes that CI must keep to, and within
-7.8 minutes of its hard limit of 120. The sensitivity bench took 224.1 CPU-minutes against 152.2 in
-the CI run at 51ab717, because it now reads through the group's four column muxes, which add 252
-devices to its 484. Its deck uses KLU, which reads as the default solver does and saves about 15 %
-of that. Benches whose decks did not change ran up to 1.2 times longer than in the CI run at
-51ab717 (ripple 79.7 CPU-minutes against 66.4, startup 10.3 against 9.1), and the planted faults
-took 550 s against 397 s. The three whole-macro rows that the specification locks take 406
-CPU-minutes, and every access in them writes or reads a word that its row asks for: the
-checkerboard writes and reads all 64 words at tt, and rows 0 and 15 are written and read at every
-corner, with and without ripple. signoff starts the benches in the order of the specification's
-rows, so the single power run started after the macro benches and ran alone for about its last 9
-minutes. It meters one read after one unmetered read. The model bench's read holds the macro's four
-muxes and idle groups, and runs again in its planted fault.
+The benches took about 725 CPU-minutes, and the whole run took 112.2 minutes on 8 cores (build 109
+s, unit tests 22 s, sign-off 110 minutes): over the 60 minutes that CI must keep to, and within 7.8
+minutes of its hard limit of 120. The sensitivity bench took 224.1 CPU-minutes against 152.2 in the
+CI run at 51ab717, because it now reads through the group's four column muxes, which add 252 devices
+to its 484. Its deck uses KLU, which reads as the default solver does and took 13 to 16 % less CPU
+than it on the same samples run side by side. Benches whose decks did not change ran up to 1.2 times
+longer than in the CI run at 51ab717 (ripple 79.7 CPU-minutes against 66.4, startup 10.3 against
+9.1), and the planted faults took 550 s against 397 s. The three whole-macro rows that the
+specification locks take 406 CPU-minutes, and every access in them writes or reads a word that its
+row asks for: the checkerboard writes and reads all 64 words at tt, and rows 0 and 15 are written
+and read at every corner, with and without ripple. signoff starts the benches in the order of the
+specification's rows, so the single power run started after the macro benches and ran alone for
+about its last 9 minutes. It meters one read after one unmetered read. The model bench's read holds
+the macro's four muxes and idle groups, and runs again in its planted fault.
 
 ## Layout of the repository
 
