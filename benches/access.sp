@@ -4,6 +4,8 @@
 * lengthens word line to output: iso, sense, sep, strobe and both dummy word lines switch 0.25 ns
 * after the row line, fx, eq, oc, bias and csel.
 .param unc=0 spread=0.25n
+* KLU takes the same times in less CPU time than the default solver.
+.option klu
 
 * ROWS 2 AND 4, COLUMN 0, READS
 vwl2 wl2_source 0 pwl(0 0 8.25n 0 8.3n {vdd} 16.25n {vdd} 16.3n 0 48.25n 0 48.3n {vdd} 56.25n {vdd} 56.3n 0)

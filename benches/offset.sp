@@ -2,6 +2,8 @@
 * The signal is the change in pair difference from just before the word line rises to just before sense.
 * Sub-millivolt signals need the tighter tolerance.
 .option reltol=1e-4
+* KLU takes the same offsets in less CPU time than the default solver.
+.option klu
 .param unc=0 spread=0 vcell=0.5
 
 * ROW 0, READ WITHOUT COLUMN SELECT

@@ -15,18 +15,19 @@ xclock_driver clk clock_source bench_vdd vss sg13g2_buf_4
 
 * RESET AND REQUESTS
 * The routed sequencer takes its inputs up to 0.6 ns after a clock edge, so every request input
-* changes 0.5 ns after one. reset_n ends with enable low, before the 2 ns edge, and enable rises
-* after it, so the first access is accepted at 4 ns. Access n reads row n of group n.
-vreset reset_source 0 pwl(0 0 1.5n 0 1.55n {vdd})
+* changes 0.5 ns after one. The clock's first edge comes at 2 ns. reset_n ends at 0.25 ns and enable
+* rises at 0.5 ns, as after an edge at 0 ns, so the first access is accepted at 2 ns. Access n reads
+* row n of group n.
+vreset reset_source 0 pwl(0 0 0.25n 0 0.3n {vdd})
 rreset reset_source reset_n 50
-venable enable_source 0 pwl(0 0 2.5n 0 2.55n {vdd})
+venable enable_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 renable enable_source enable 50
 rwrite write vss 50
 raddr5 addr5 vss 50
 raddr4 addr4 vss 50
 raddr3 addr3 vss 50
 raddr1 addr1 vss 50
-vrow0 row0_source 0 pulse(0 {vdd} 4.5n 50p 50p 19.95n 40n)
+vrow0 row0_source 0 pulse(0 {vdd} 2.5n 50p 50p 19.95n 40n)
 raddr2 row0_source addr2 50
 raddr0 row0_source addr0 50
 rdata3 din3 vss 50
@@ -85,13 +86,13 @@ save v.xmacro.xdrivers.xlines2.xeq.vline#branch v.xmacro.xdrivers.xlines2.xiso.v
 save v.xmacro.xdrivers.xlines2.xdwl_bl.vline#branch v.xmacro.xdrivers.xlines2.xdwl_blb.vline#branch
 save v.xmacro.xdrivers.xlines3.xeq.vline#branch v.xmacro.xdrivers.xlines3.xiso.vline#branch v.xmacro.xdrivers.xlines3.xoc.vline#branch v.xmacro.xdrivers.xlines3.xfx.vline#branch
 save v.xmacro.xdrivers.xlines3.xdwl_bl.vline#branch v.xmacro.xdrivers.xlines3.xdwl_blb.vline#branch
-tran 50p 44n
+tran 50p 42n
 
 * TOTAL
 let supply = -(v(vdd)*i(vvdd) + v(vpp)*i(vvpp))
 let from_vpp = -v(vpp)*i(vvpp)
-meas tran energy integ supply from=24n to=44n
-meas tran energy_vpp integ from_vpp from=24n to=44n
+meas tran energy integ supply from=22n to=42n
+meas tran energy_vpp integ from_vpp from=22n to=42n
 let total_uw = energy/20n*1e6
 let vpp_uw = energy_vpp/20n*1e6
 let total_pj = energy*1e12
@@ -102,7 +103,7 @@ print total_uw vpp_uw total_pj vpp_pj vdd_pj
 * SUPPLY PINS
 foreach pin row eq iso oc fx dwl
   let power = v(vpp)*i(vmeter_vpp_$pin)
-  meas tran energy_pin integ power from=24n to=44n
+  meas tran energy_pin integ power from=22n to=42n
   let {$pin}_vpp_pj = energy_pin*1e12
 end
 let metered_pj = 0
@@ -111,7 +112,7 @@ foreach pin row eq iso oc fx dwl
 end
 foreach pin sequencer shifters buffers footer divider return latch mux
   let power = v(vdd)*i(vmeter_vdd_$pin)
-  meas tran energy_pin integ power from=24n to=44n
+  meas tran energy_pin integ power from=22n to=42n
   let {$pin}_vdd_pj = energy_pin*1e12
   let metered_pj = metered_pj + {$pin}_vdd_pj
   print {$pin}_vdd_pj
@@ -129,7 +130,7 @@ while row lt 16
   set node = "v.xmacro.xdrivers.xrow$&row"
   let current = i({$node}.vline)
   let charging = (current + abs(current))/2
-  meas tran charge integ charging from=24n to=44n
+  meas tran charge integ charging from=22n to=42n
   let row_charge = row_charge + charge
   let row = row + 1
 end
@@ -140,7 +141,7 @@ while group lt 4
     set node = "{$group_node}.x$line"
     let current = i({$node}.vline)
     let charging = (current + abs(current))/2
-    meas tran charge integ charging from=24n to=44n
+    meas tran charge integ charging from=22n to=42n
     let {$line}_charge = {$line}_charge + charge
   end
   let group = group + 1
@@ -178,7 +179,7 @@ while access lt 2
   let bit = 0
   while bit lt 4
     let expected = bit + access - 2*floor((bit + access)/2)
-    let t_out = 4n + 20n*access + 18n
+    let t_out = 2n + 20n*access + 18n
     meas tran out find v(data_out$&bit) at=$&t_out
     if (out gt half) ne expected
       let read_errors = read_errors + 1
@@ -190,8 +191,8 @@ end
 print read_errors
 
 * BITLINE AND REFERENCE
-meas tran bl_compensated find v(xmacro.bl4) at=33.8n
-meas tran vbl_level find v(xmacro.vbl) at=33.8n
+meas tran bl_compensated find v(xmacro.bl4) at=31.8n
+meas tran vbl_level find v(xmacro.vbl) at=31.8n
 let bl_minus_vbl_mv = (bl_compensated - vbl_level)*1000
 print bl_minus_vbl_mv
 .endc

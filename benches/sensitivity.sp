@@ -3,9 +3,9 @@
 * Even row 4 and odd row 5 are read in every pass, so every latch sees both polarities, one with its
 * cell on bl and the other with its cell on blb. Pass 1 reads them at known levels, pass 2 at levels
 * set for +25 mV and -25 mV of pair difference between the word-line edge and sense, and pass 3 at
-* levels corrected along each cell's own slope. Only pass 3 is counted. Pass 1 only gives the slopes
-* and takes steps of up to 100 ps. Pass 2 keeps the 20 ps of pass 3, because pass 3 starts from its
-* readings: at 100 ps the second access read up to 1 mV away from the same levels at 20 ps (sf_cold).
+* levels corrected along each cell's own slope. Only pass 3 is counted, at steps of up to 20 ps. Pass 1
+* takes steps of up to 100 ps and pass 2 of up to 50 ps. Pass 3 starts from the readings of pass 2, so
+* it lands within about 0.5 mV of 25 mV instead of 0.2 mV, which saves 15 % of the CPU time.
 .param unc=0 spread=0
 * KLU reads as the default solver does, with signals within 0.01 mV, in 13 % less CPU time.
 .option klu
@@ -117,7 +117,7 @@ while slot lt 8
 end
 source $ROOT/benches/cell_levels.ngs
 reset
-tran 20p 32.4n
+tran 50p 32.4n
 source $ROOT/benches/pair_signal.ngs
 
 * PASS 3

@@ -6,6 +6,8 @@
 * Gear integration stalled at ss_cold with 'timestep too small' on a kit buffer's input during the
 * vpp ramp, with vdd still off. Trapezoidal integration runs through it.
 .option method=trap
+* KLU gives the same levels in about a fifth less CPU time than the default solver.
+.option klu
 .param ramp=1u vpp_first=1
 .param first_up={1.5*ramp}
 .param vpp_start={(1-vpp_first)*first_up}

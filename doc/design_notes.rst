@@ -886,3 +886,38 @@ and the default solver gave the same reads, and the signals differed by at most 
 sim`` of the sensitivity bench with each solver). The macro decks keep the default solver, because
 with KLU the retention deck at tt failed every stepping method of its operating point, and the
 transient operating point that ngspice then takes drops the initial conditions.
+
+CI over its hard limit on a slower machine
+------------------------------------------
+
+The CI run of 7bdc00f took 112.2 minutes here, and on the machine that ran it at landing it did not
+finish within its 120: the kappa spec stage alone took 6984 s there against 5969 s here. signoff
+starts the benches in the order of the specification's rows, so the single power run (15.7 minutes)
+started after the last macro run and ran nearly alone for its last 9 minutes, and the planted faults
+then took 9.2 minutes on 5 of the 8 cores.
+
+A macro access spends its time evaluating devices. Two accesses of the rows deck at tt took 1862 time
+points, 6313 Newton iterations and 10397 equations, 97 s of loading against 33 s of factoring and
+solving. ngspice's itl4 (up to 100) and maxord (3 and 4) did not change a single time point, and
+neither did the dac_bridge edges at 100 ps or the request inputs without their address edges. With
+KLU the operating point of every macro deck fails: the PSP103 noise nodes carry no DC conductance, and
+after gmin and source stepping ngspice falls back to a transient operating point that ran for minutes.
+
+These changes cut CPU time without removing an access or a sample:
+
+- The direct Newton iteration of every operating point failed on those noise nodes and spent about
+  100 iterations before gmin stepping took over. The options now skip it (``noopiter``). The power
+  deck's operating point took 38.8 s instead of 50.6 s, and every node voltage agreed to within
+  0.1 uV.
+- The startup, offset, access and model decks, which hold no XSPICE device, now use KLU. The startup
+  deck at tt took 141 s against 179 s with the same printed levels, and the model's read deck 169 s
+  against 210 s. The offset bench gave the same sigmas (1.7747 and 3.5132 mV at tt) and the access
+  bench the same times at every corner. The model figures moved most at ff_hot, where a zero's level
+  after the hold went from 86.4 to 85.6 mV and model_margin from 88.38 to 88.56 mV (``signoff sim``
+  of each bench against the CI run of 7bdc00f).
+- The sensitivity bench's pass 2 takes steps of up to 50 ps instead of 20 ps. Sample 27 at sf_cold,
+  the worst landing we know of, took 84.9 s against 100.4 s, and its counted signals landed at 24.57
+  to 25.37 mV instead of 24.89 to 25.02 mV. The counted pass keeps its 20 ps.
+- The power bench accepts its first read at 2 ns instead of 4 ns, with reset released at 0.25 ns
+  and enable raised at 0.5 ns, as after an edge at 0 ns.
+- .ci/run starts the strip's configuration when the kappa run starts its power bench.

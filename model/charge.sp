@@ -1,4 +1,6 @@
 * model charge steps: cell, bitline and latch node capacitance, and the stored part of a threshold difference
+* KLU gives the same waveforms in less CPU time than the default solver.
+.option klu
 .param unc=0 spread=0
 
 * COMPENSATION
