@@ -921,3 +921,9 @@ These changes cut CPU time without removing an access or a sample:
 - The power bench accepts its first read at 2 ns instead of 4 ns, with reset released at 0.25 ns
   and enable raised at 0.5 ns, as after an edge at 0 ns.
 - .ci/run starts the strip's configuration when the kappa run starts its power bench.
+
+The first CI run of these changes (d9cf75d) was stopped after its checkerboard runs reached their
+30-minute time-out: on the machine of that run the sensitivity bench took 247.1 CPU-minutes against
+224.1, although its second pass now takes 15 % less, and the offset and access benches took 37 and
+4 CPU-minutes against 27.4 and 3.1. The macro benches' time-outs are now at least twice their
+longest run in the CI run at 7bdc00f (checkerboard 60 minutes, rows and ripple 40).

@@ -99,16 +99,17 @@ With uncompensated high, iso stays on, oc stays off and the footer line stays at
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 7bdc00f (`signoff
-run` on signoff/kappa.toml and signoff/strip.toml). The sense strip is drawn by
-layout/sense_strip.py and simulated from its capacitance-only extraction wherever it appears, in
-the strip benches and in the whole macro alike. Every other block is simulated from its schematic
-with estimated wire loads, and the power bench runs the routed sequencer as kit cells. The worst
-value over the corners and samples of each row is given. The datasheet carries the same run's
-table as signoff printed it.
+run` on signoff/kappa.toml and signoff/strip.toml), except the sensitivity bench's, which come from
+the CI run at a2df14b, whose second calibration pass takes 50 ps steps (see CPU time). The sense
+strip is drawn by layout/sense_strip.py and simulated from its capacitance-only extraction wherever
+it appears, in the strip benches and in the whole macro alike. Every other block is simulated from
+its schematic with estimated wire loads, and the power bench runs the routed sequencer as kit cells.
+The worst value over the corners and samples of each row is given. The datasheet carries the table
+of the CI run at 7bdc00f as signoff printed it.
 
 | Row | Limit | Figure | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, read as the macro reads through the four column muxes to data_out (csel from 13 ns, strobe from 14 to 16 ns, data lines precharged to vdd), signal 24.81 to 25.18 mV | every corner | extracted strip | sensitivity |
+| sense_25mv | 0 errors, 40 samples, every corner | 0 reads in error in 200 runs, read as the macro reads through the four column muxes to data_out (csel from 13 ns, strobe from 14 to 16 ns, data lines precharged to vdd), signal 24.57 to 25.37 mV | every corner | extracted strip | sensitivity |
 | offset_sigma | at most 5 mV | 1.77 mV sigma | tt, 40 samples | schematic latch | offset |
 | offset_uncompensated (stretch) | ratio at least 2.5 | 3.51 mV sigma, ratio 1.98 (not met) | tt, 40 samples | schematic latch | offset |
 | access_time | at most 5 ns | 4.29 ns from the local word line (3.96 to 4.29 ns over the corners), with sense, sep, iso, strobe and the dummy word lines 0.25 ns late, cells at the levels that the corner restores, data_out into one sg13g2_buf_1 input and 10 fF | ss_cold | extracted strip | access |
@@ -130,7 +131,7 @@ The project's own rows:
 
 | Row | Limit | Figure | Worst at | Bench |
 |---|---|---|---|---|
-| sensitivity_signal_low, _high | 24 to 26 mV | 24.81 to 25.18 mV | fs_hot, fs_hot | sensitivity |
+| sensitivity_signal_low, _high | 24 to 26 mV | 24.57 to 25.37 mV | sf_cold, sf_cold | sensitivity |
 | ripple_at_pins | at least 60 mV | 261.6 mV | ss_cold | ripple |
 | held_one_signal | at least 100 mV | 137.1 mV under the bounded output skew | ss_cold | retention |
 | held_zero_signal | at least 60 mV | 73.2 mV under the bounded output skew | fs_hot | retention |
@@ -305,6 +306,18 @@ and read at every corner, with and without ripple. signoff starts the benches in
 specification's rows, so the single power run started after the macro benches and ran alone for
 about its last 9 minutes. It meters one read after one unmetered read. The model bench's read holds
 the macro's four muxes and idle groups, and runs again in its planted fault.
+
+On the machine that ran it at landing, the CI run of 7bdc00f passed its 120 minutes (its kappa spec
+stage took 6984 s against 5969 s here). The tree at a2df14b saves CPU time without removing an access
+or a sample: every operating point starts with gmin stepping (the direct iteration always failed),
+the startup, offset, access and model decks use KLU, the sensitivity bench's second pass takes 50 ps
+steps, the power bench accepts its first read at 2 ns instead of 4 ns, and .ci/run starts the
+strip's configuration when the kappa run starts its power bench. Run side by side, these took the
+startup deck at tt from 179 to 141 s, the model's read deck from 210 to 169 s and sample 27 of the
+sensitivity bench at sf_cold from 100.4 to 84.9 s (doc/design_notes.rst, "CI over its hard limit on a
+slower machine"). The machine of the CI run at a2df14b was slower than that of 7bdc00f: its
+sensitivity bench took 256.6 CPU-minutes (56 to 92 s a run) and its offset bench 34.4, against 224.1
+and 27.4.
 
 ## Layout of the repository
 
