@@ -308,16 +308,20 @@ about its last 9 minutes. It meters one read after one unmetered read. The model
 the macro's four muxes and idle groups, and runs again in its planted fault.
 
 On the machine that ran it at landing, the CI run of 7bdc00f passed its 120 minutes (its kappa spec
-stage took 6984 s against 5969 s here). The tree at a2df14b saves CPU time without removing an access
-or a sample: every operating point starts with gmin stepping (the direct iteration always failed),
-the startup, offset, access and model decks use KLU, the sensitivity bench's second pass takes 50 ps
-steps, the power bench accepts its first read at 2 ns instead of 4 ns, and .ci/run starts the
-strip's configuration when the kappa run starts its power bench. Run side by side, these took the
-startup deck at tt from 179 to 141 s, the model's read deck from 210 to 169 s and sample 27 of the
-sensitivity bench at sf_cold from 100.4 to 84.9 s (doc/design_notes.rst, "CI over its hard limit on a
-slower machine"). The machine of the CI run at a2df14b was slower than that of 7bdc00f: its
-sensitivity bench took 256.6 CPU-minutes (56 to 92 s a run) and its offset bench 34.4, against 224.1
-and 27.4.
+stage took 6984 s against 5969 s here). The tree at a2df14b saves CPU time without removing an
+access or a sample: every operating point starts with gmin stepping (the direct iteration always
+failed), the startup, offset, access and model decks use KLU, the sensitivity bench's second pass
+takes 50 ps steps, the power bench accepts its first read at 2 ns instead of 4 ns, and .ci/run
+starts the strip's configuration when the kappa run starts its power bench. Run side by side, these
+took the startup deck at tt from 179 to 141 s, the model's read deck from 210 to 169 s and sample 27
+of the sensitivity bench at sf_cold from 100.4 to 84.9 s (doc/design_notes.rst, "CI over its hard
+limit on a slower machine"). The machine of the CI run at a2df14b was about a third slower than that
+of 7bdc00f: its checkerboard runs, whose deck did not change, took 30.4 to 32.1 minutes (249.4
+CPU-minutes against 188.0), its sensitivity bench 256.6 CPU-minutes (56 to 92 s a run) and its
+offset bench 34.4, against 224.1 and 27.4. That run was still in its rows bench when these figures
+were taken, and at that pace the whole run would take about 140 minutes, over the hard limit of 120.
+Its benches met every row that they had finished: sense_25mv with 0 wrong reads in 200 runs,
+offset_sigma 1.77 mV, access_time 4.29 ns and checkerboard_typical with 0 bits.
 
 ## Layout of the repository
 
