@@ -929,5 +929,4 @@ The first CI run of these changes (d9cf75d) was stopped after its checkerboard r
 longest run in the CI run at 7bdc00f (checkerboard 60 minutes, rows and ripple 40). In the CI run at
 a2df14b the checkerboard runs, whose deck did not change, took 30.4 to 32.1 minutes, about a third
 longer than at 7bdc00f, and read 0 bits wrong. At that pace the whole run takes about 140 minutes,
-so on such a machine these changes do not bring CI under its hard limit. The macro benches need fewer
-device evaluations an access, which the self-timed access with its smaller sequencer would also give.
+so on such a machine these changes do not bring CI under its hard limit.
