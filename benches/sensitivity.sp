@@ -3,9 +3,10 @@
 * Even row 4 and odd row 5 are read in every pass, so every latch sees both polarities, one with its
 * cell on bl and the other with its cell on blb. Pass 1 reads them at known levels, pass 2 at levels
 * set for +25 mV and -25 mV of pair difference between the word-line edge and sense, and pass 3 at
-* levels corrected along each cell's own slope. Only pass 3 is counted, at steps of up to 20 ps. Pass 1
-* takes steps of up to 100 ps and pass 2 of up to 50 ps. Pass 3 starts from the readings of pass 2, so
-* it lands within about 0.5 mV of 25 mV instead of 0.2 mV, which saves 15 % of the CPU time.
+* levels corrected along each cell's own slope. Only pass 3 is counted, at steps of up to 20 ps.
+* Pass 1 takes steps of up to 100 ps and pass 2 of up to 50 ps. Pass 3 starts from the readings of
+* pass 2, so it lands within about 0.5 mV of 25 mV instead of 0.2 mV, and a sample takes about 15 %
+* less CPU time than with pass 2 at 20 ps.
 .param unc=0 spread=0
 * KLU reads as the default solver does, with signals within 0.01 mV, in 13 % less CPU time.
 .option klu

@@ -1,5 +1,5 @@
 * model charge steps: cell, bitline and latch node capacitance, and the stored part of a threshold difference
-* KLU gives the same waveforms in less CPU time than the default solver.
+* KLU moves the model figures by under 0.2 mV and takes a fifth less CPU time than the default solver.
 .option klu
 .param unc=0 spread=0
 
