@@ -1,5 +1,5 @@
 * model charge steps: cell, bitline and latch node capacitance, and the stored part of a threshold difference
-* KLU moves the model figures by under 0.2 mV and takes a fifth less CPU time than the default solver.
+* KLU, as in the read deck (model/read.sp)
 .option klu
 .param unc=0 spread=0
 

@@ -1,5 +1,5 @@
 * model hold: a restored one and zero held with the word line low and the bitlines at vbl
-* KLU moves the model figures by under 0.2 mV and takes a fifth less CPU time than the default solver.
+* KLU, as in the read deck (model/read.sp)
 .option klu
 * The bench sets one_start and zero_start to the levels that the group read restored.
 

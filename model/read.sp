@@ -1,5 +1,5 @@
 * model read: row 0 of group 0 read as the macro reads it, held 5 us with eq on, then read again
-* KLU moves the model figures by under 0.2 mV and takes a fifth less CPU time than the default solver.
+* KLU takes a fifth less CPU time than the default solver and moves model_margin by under 0.2 mV.
 .option klu
 .param t1=404n t2={t1+5020n}
 
